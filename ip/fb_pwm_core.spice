@@ -12,6 +12,11 @@ XMVCP VC TRIM TARGET VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=
 XMREFN VREF TRIM TARGET VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ passes the 0.6 V reference
 XMREFP VREF TRIMB TARGET VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as above
 
+* kickback filter
+* The comparator's reset kicks its inputs every cycle, and VC is a high-impedance
+* node above 100 kHz, so the target is held on its own capacitor behind the gate.
+XCTARGET TARGET VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF takes a 10 fC kick with 10 mV
+
 * wire loads
 CWRAMP RAMP VSS 5f
 CWTARGET TARGET VSS 5f
