@@ -1,7 +1,7 @@
 fb_ea block testbench
 .include $ROOT/ip/fb_ea.spice
 
-* linear instance: the loop is closed at DC through Lfb and opened above 1 mHz, so FB
+* linear instance: the loop is closed at DC through Lfb (1 TH, open in the AC run), so FB
 * rests 0.1 V above VC and VC sits near 0.5 V
 Vsup_lin sup_lin 0 {vdd}
 Rsup_lin sup_lin vdda_lin 0.1
@@ -86,7 +86,7 @@ meas ac phase_25k_deg find phase at=25k
 meas ac ugf_hz when gain=0 fall=1
 print gain_db pole_hz zero_hz midband_db gain_25k_db phase_25k_deg ugf_hz
 
-tran 20n 160u
+tran 20n 260u
 meas tran up_t1 when v(vc_up)=0.6 rise=1
 meas tran up_t2 when v(vc_up)=0.9 rise=1
 meas tran dn_t1 when v(vc_dn)=0.4 fall=1

@@ -17,18 +17,18 @@ XMpb PB PB VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=
 XMtail1 S PB VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 50 nA, well above the second stage
 XMtail2 S PB VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMtail3 S PB VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half unit
-XMref X REF S S sky130_fd_pr__pfet_01v8_lvt w=8.2 l=5 ad=2.38 as=2.38 pd=16.98 ps=16.98 $ 41 um2 for 1.5 mV sigma
-XMss X SS S S sky130_fd_pr__pfet_01v8_lvt w=8.2 l=5 ad=2.38 as=2.38 pd=16.98 ps=16.98 $ copy of XMref, so soft-start tracks without offset
-XMfb D FB S S sky130_fd_pr__pfet_01v8_lvt w=8.2 l=5 ad=2.38 as=2.38 pd=16.98 ps=16.98 $ matches XMref
+XMref X REF S S sky130_fd_pr__pfet_01v8_lvt w=15.2 l=9.2 ad=4.41 as=4.41 pd=30.98 ps=30.98 $ 140 um2, since the lvt mismatch is 10.9 mV um
+XMss X SS S S sky130_fd_pr__pfet_01v8_lvt w=8.2 l=5 ad=2.38 as=2.38 pd=16.98 ps=16.98 $ same W/L as XMref, smaller, as it only matters during soft-start
+XMfb D FB S S sky130_fd_pr__pfet_01v8_lvt w=15.2 l=9.2 ad=4.41 as=4.41 pd=30.98 ps=30.98
 
 * first-stage load
-XMdio D D VSS VSS sky130_fd_pr__nfet_01v8 w=8.2 l=5 ad=2.38 as=2.38 pd=16.98 ps=16.98 $ 41 um2 for matching
-XMmir X D VSS VSS sky130_fd_pr__nfet_01v8 w=8.2 l=5 ad=2.38 as=2.38 pd=16.98 ps=16.98
+XMdio D D VSS VSS sky130_fd_pr__nfet_01v8 w=10.5 l=6.4 ad=3.05 as=3.05 pd=21.58 ps=21.58 $ 67 um2, its gm is 1.3 times that of the pair
+XMmir X D VSS VSS sky130_fd_pr__nfet_01v8 w=10.5 l=6.4 ad=3.05 as=3.05 pd=21.58 ps=21.58
 
 * second stage
 XMload1 VC PB VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 30 nA, below the tail
 XMload2 VC PB VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half unit
-XMcs VC X VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ short, for a small load on X
+XMcs VC X VSS VSS sky130_fd_pr__nfet_01v8 w=2.8 l=6.4 ad=0.81 as=0.81 pd=6.18 ps=6.18 $ weaker than XMdio, so X rests about 60 mV above D and the boost stays off
 
 * compensation
 XRz1 X RZ1 VSS sky130_fd_pr__res_high_po_0p35 l=514 $ eight segments, 4.1 Mohm in all
@@ -45,10 +45,12 @@ XCc3 Y VC sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
 XCc4 Y VC sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
 
 * slew boost
-* XMsense compares X with D and carries only leakage near balance. Once X falls about
-* 0.2 V below D it takes part of the diode current, and XMrest sinks the same current
-* from X again so that the mirror is not starved. The boost then latches at its limits
-* (XMlimt*, XMlimv*) until the error changes sign and X rises.
+* XMsense compares X with D. At balance X sits above D and XMsense carries only leakage,
+* which XMbleed absorbs, so PBB stays at VDDA. While VC must rise faster than the 30 nA load
+* can charge Cc, the 50 nA tail pulls X down to VSS, XMsense takes part of the diode current
+* (XMrest gives it back to X), and the boost sinks 120 nA from Y and sources 120 nA into VC.
+* It stays on until the error falls below about 70 mV. Boost current never flows through Rz,
+* so VC does not step when it starts.
 XMsense NB X D D sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ wide and short for a low trip point
 XMnb NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMrest X NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1:1 with XMnb
@@ -61,7 +63,7 @@ XMlimt3 LT PB VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 
 XMlimt4 LT PB VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMlimt5 LT PB VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMlimt6 LT PB VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMby NY PBB LT VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ about 16 times XMpbb, so the limits set both currents
+XMby NY PBB LT VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ far stronger than XMpbb, so the limits set both currents
 XMny NY NY VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMsy Y NY VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ charges Cc without a step across Rz
 XMlimv1 LV PB VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ VC boost limit, 120 nA
