@@ -10,12 +10,13 @@ VEN en_source 0 PULSE(0 {vdd} 50n 2n 2n 1 2)
 REN en_source EN 1k
 VHOLD HOLD 0 0
 VTRIM TRIM 0 0
+VPENDING PENDING 0 0
 VTS ts_source 0 PWL(0 0 6u 0 6.002u {vdd} 9u {vdd} 9.002u 0)
 RTS ts_source TRIM_START 1k
 
 IIB IB 0 20n
 RIB IB 0 1G
-XDUT VDDA 0 CLK EN HOLD TRIM TRIM_START IB RST CKL fb_clock
+XDUT VDDA 0 CLK EN HOLD TRIM TRIM_START PENDING IB RST CKL fb_clock
 CRST RST 0 30f
 CCKL CKL 0 10f
 

@@ -1,5 +1,5 @@
 * fb_clock
-.subckt fb_clock VDDA VSS CLK EN HOLD TRIM TRIM_START IB RST CKL
+.subckt fb_clock VDDA VSS CLK EN HOLD TRIM TRIM_START PENDING IB RST CKL
 
 * enable gate
 XMG1P CLKGB CLK VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ CLK has 2 ns edges, minimum size is cheapest
@@ -55,10 +55,12 @@ XMD2P RST PULSEB VDDA VDDA sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.3
 XMD2N RST PULSEB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as above
 
 * logic clock enable, latched while CLKG is low
-XMQ1P REQMID TRIM VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ NOR of the two requests, static in Run
-XMQ2P REQB TRIM_START REQMID VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as above
+XMQ1P REQMID TRIM VDDA VDDA sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ NOR of the three requests, static in Run
+XMQ2P REQMID2 PENDING REQMID VDDA sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ three-high stack, three times as wide
+XMQ3P REQB TRIM_START REQMID2 VDDA sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ as above
 XMQ1N REQB TRIM VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as above
-XMQ2N REQB TRIM_START VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as above
+XMQ2N REQB PENDING VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as above
+XMQ3N REQB TRIM_START VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as above
 XML1P L1HEAD REQB VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ clocked inverter, transparent while CLKG is low
 XML2P ENLATCH CLKG L1HEAD VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as above
 XML2N ENLATCH CLKGB L1TAIL VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as above
@@ -97,6 +99,7 @@ CWR2HEAD R2HEAD VSS 1f
 CWPULSE PULSE VSS 1f
 CWPULSEB PULSEB VSS 1f
 CWREQMID REQMID VSS 1f
+CWREQMID2 REQMID2 VSS 1f
 CWREQB REQB VSS 1f
 CWL1HEAD L1HEAD VSS 1f
 CWL1TAIL L1TAIL VSS 1f

@@ -12,8 +12,9 @@ XSOFTSTART VDDA VSS IB_SS READY SS SSDONE fb_softstart
 
 * modulator
 XCORE VDDA VSS IB_RAMP IB_CMP RST TRIM HOLD CODE0 CODE1 CODE2 CODE3 VC VREF EN CMP fb_pwm_core
-XCLOCK VDDA VSS CLK EN HOLD TRIM TRIM_START IB_CLK RST CKL fb_clock
-XTRIM VDDA VSS CKL CMP EN TRIM_START RESET_N CODE0 CODE1 CODE2 CODE3 TRIM HOLD RUN TRIM_DONE fb_trim_logic
+XCLOCK VDDA VSS CLK EN HOLD TRIM TRIM_START PENDING IB_CLK RST CKL fb_clock
+XTRIM VDDA VSS CKL CMP EN TRIM_START RESET_N SSDONE CODE0 CODE1 CODE2 CODE3 TRIM HOLD RUN TRIM_DONE
++ PENDING fb_trim_logic
 
 * power path
 XDEADTIME VDDA VSS RST CMP RUN SSDONE GP GN PON NON READY fb_deadtime
@@ -36,6 +37,7 @@ CWCMP CMP VSS 5f
 CWTRIM TRIM VSS 5f
 CWHOLD HOLD VSS 5f
 CWRUN RUN VSS 5f
+CWPENDING PENDING VSS 5f
 CWREADY READY VSS 5f
 CWCODE0 CODE0 VSS 5f
 CWCODE1 CODE1 VSS 5f

@@ -5,21 +5,23 @@
 // vector and one output vector. The instance lists both MSB first.
 
 module fb_trim_cosim (
-    input  logic [4:0] in,
-    output logic [7:0] out
+    input  logic [5:0] in,
+    output logic [8:0] out
 );
 
   fb_trim_logic core (
-      .CKL       (in[4]),
-      .CMP       (in[3]),
-      .EN        (in[2]),
-      .TRIM_START(in[1]),
-      .RESET_N   (in[0]),
-      .CODE      (out[7:4]),
-      .TRIM      (out[3]),
-      .HOLD      (out[2]),
-      .RUN       (out[1]),
-      .TRIM_DONE (out[0])
+      .CKL       (in[5]),
+      .CMP       (in[4]),
+      .EN        (in[3]),
+      .TRIM_START(in[2]),
+      .RESET_N   (in[1]),
+      .SSDONE    (in[0]),
+      .CODE      (out[8:5]),
+      .TRIM      (out[4]),
+      .HOLD      (out[3]),
+      .RUN       (out[2]),
+      .TRIM_DONE (out[1]),
+      .PENDING   (out[0])
   );
 
 endmodule

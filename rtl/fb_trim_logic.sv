@@ -1,10 +1,11 @@
 `timescale 1ns / 1ps
 
 // Successive-approximation trim of the ramp's binary MIM array. Each rising
-// edge of TRIM_START while EN is high requests one search of 20 CKL cycles:
-// 8 settling cycles, then one trial per bit from the MSB, each made of two
-// plain ramps and one held ramp whose comparator result is taken at the
-// falling edge. The result becomes the kept code, which EN never touches.
+// edge of TRIM_START while EN is high requests one search of 20 CKL cycles,
+// served once soft-start has finished (SSDONE): 8 settling cycles, then one
+// trial per bit from the MSB, each made of two plain ramps and one held ramp
+// whose comparator result is taken at the falling edge. The result becomes
+// the kept code, which EN never touches.
 
 module fb_trim_logic (
     input  logic       CKL,
@@ -12,11 +13,13 @@ module fb_trim_logic (
     input  logic       EN,
     input  logic       TRIM_START,
     input  logic       RESET_N,
+    input  logic       SSDONE,
     output logic [3:0] CODE,
     output logic       TRIM,
     output logic       HOLD,
     output logic       RUN,
-    output logic       TRIM_DONE
+    output logic       TRIM_DONE,
+    output logic       PENDING
 );
 
   localparam logic [3:0] ResetCode = 4'b1000;
@@ -51,17 +54,23 @@ module fb_trim_logic (
   // Search request
   // A flop clocked by TRIM_START stands in for a set-reset arm flag, which
   // read_slang cannot take. A request stays pending until a search starts, so
-  // an edge that arrives during a search is served when it ends.
+  // an edge that arrives during a search is served after it. CKL runs while a
+  // request is pending, and a search starts at the first CKL edge that finds
+  // SSDONE high, because the ramp's bias must have settled first.
   always_ff @(posedge TRIM_START or negedge search_clear_n) begin
     if (!search_clear_n) request <= 1'b0;
     else request <= ~acknowledge;
   end
 
-  assign start = (request ^ acknowledge) & ~TRIM;
+  assign PENDING = request ^ acknowledge;
+  assign start = PENDING & SSDONE & ~TRIM;
 
-  always_ff @(posedge CKL or negedge search_clear_n) begin
+  // SSDONE is not synchronous to CKL, so only TRIM samples start. The
+  // acknowledge follows the rise of TRIM, and a request can never be taken by
+  // one flop and missed by the other.
+  always_ff @(posedge TRIM or negedge search_clear_n) begin
     if (!search_clear_n) acknowledge <= 1'b0;
-    else if (start) acknowledge <= ~acknowledge;
+    else acknowledge <= request;
   end
 
   // Trial under test and its decision
@@ -113,7 +122,7 @@ module fb_trim_logic (
     end else if (finish) begin
       kept_offset <= trial ^ ResetCode;
       TRIM_DONE   <= 1'b1;
-    end else if (start) begin
+    end else if (TRIM) begin
       TRIM_DONE <= 1'b0;
     end
   end

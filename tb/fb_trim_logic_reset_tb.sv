@@ -11,11 +11,13 @@ module fb_trim_logic_reset_tb;
   logic       EN;
   logic       TRIM_START;
   logic       RESET_N;
+  logic       SSDONE;
   logic [3:0] CODE;
   logic       TRIM;
   logic       HOLD;
   logic       RUN;
   logic       TRIM_DONE;
+  logic       PENDING;
 
   fb_trim_logic dut (
       .CKL       (CKL),
@@ -23,19 +25,21 @@ module fb_trim_logic_reset_tb;
       .EN        (EN),
       .TRIM_START(TRIM_START),
       .RESET_N   (RESET_N),
+      .SSDONE    (SSDONE),
       .CODE      (CODE),
       .TRIM      (TRIM),
       .HOLD      (HOLD),
       .RUN       (RUN),
-      .TRIM_DONE (TRIM_DONE)
+      .TRIM_DONE (TRIM_DONE),
+      .PENDING   (PENDING)
   );
 
   int unknowns = 0;
 
   task automatic count_unknowns(input string when);
-    logic [7:0] outputs;
+    logic [8:0] outputs;
     int found;
-    outputs = {CODE, TRIM, HOLD, RUN, TRIM_DONE};
+    outputs = {CODE, TRIM, HOLD, RUN, TRIM_DONE, PENDING};
     found = 0;
     foreach (outputs[i]) if ($isunknown(outputs[i])) found++;
     if (found != 0) $display("%0d unknown output bits %s: %b", found, when, outputs);
@@ -53,6 +57,7 @@ module fb_trim_logic_reset_tb;
     RESET_N = 1'b0;
     EN = 1'b1;
     TRIM_START = 1'b0;
+    SSDONE = 1'b1;
     CMP = 1'b0;
     CKL = 1'b0;
 

@@ -16,6 +16,7 @@ module fb_trim_logic_tb;
   localparam real NominalCapF = FixedCapF + 8.0 * UnitCapF;
   localparam int SearchCycles = 20;
   localparam int Trials = 4;
+  localparam int SearchLimit = 200;
 
   logic       clk = 1'b0;
   logic       gated = 1'b0;
@@ -25,11 +26,13 @@ module fb_trim_logic_tb;
   logic       EN;
   logic       TRIM_START;
   logic       RESET_N;
+  logic       SSDONE;
   logic [3:0] CODE;
   logic       TRIM;
   logic       HOLD;
   logic       RUN;
   logic       TRIM_DONE;
+  logic       PENDING;
 
   fb_trim_logic dut (
       .CKL       (CKL),
@@ -37,11 +40,13 @@ module fb_trim_logic_tb;
       .EN        (EN),
       .TRIM_START(TRIM_START),
       .RESET_N   (RESET_N),
+      .SSDONE    (SSDONE),
       .CODE      (CODE),
       .TRIM      (TRIM),
       .HOLD      (HOLD),
       .RUN       (RUN),
-      .TRIM_DONE (TRIM_DONE)
+      .TRIM_DONE (TRIM_DONE),
+      .PENDING   (PENDING)
   );
 
   // System clock and logic clock
@@ -49,11 +54,24 @@ module fb_trim_logic_tb;
   // clock is low, so CKL only ever gives whole pulses.
   always #(PeriodNs / 2.0) clk = ~clk;
 
-  always @(clk or EN or TRIM_START or TRIM) begin
-    if (!clk) gate_enable = EN & (TRIM_START | TRIM);
+  always @(clk or EN or TRIM_START or TRIM or PENDING) begin
+    if (!clk) gate_enable = EN & (TRIM_START | TRIM | PENDING);
   end
 
   assign CKL = gated ? (clk & gate_enable) : clk;
+
+  // Soft-start
+  // SS is discharged while RUN is low and SSDONE rises a number of clock
+  // cycles after RUN, as the soft-start capacitor charges.
+  int soft_start_cycles = 12;
+  int run_cycles = 0;
+
+  always @(posedge clk or negedge RUN) begin
+    if (!RUN) run_cycles = 0;
+    else if (run_cycles < soft_start_cycles) run_cycles++;
+  end
+
+  assign SSDONE = RUN && run_cycles >= soft_start_cycles;
 
   // Ramp reset pulse, suppressed while HOLD is high
   logic ramp_reset = 1'b0;
@@ -114,6 +132,7 @@ module fb_trim_logic_tb;
   int hold_width_errors = 0;
   int ckl_edges = 0;
   int searches_started = 0;
+  int unsettled_starts = 0;
   realtime hold_rise_time;
   logic [3:0] target = 4'd0;
 
@@ -122,7 +141,10 @@ module fb_trim_logic_tb;
     if (TRIM) trim_edges++;
   end
 
-  always @(posedge TRIM) searches_started++;
+  always @(posedge TRIM) begin
+    searches_started++;
+    if (!SSDONE) unsettled_starts++;
+  end
 
   // At each HOLD rise the bits below the trial bit are clear, and those above
   // it already hold the expected result.
@@ -165,6 +187,7 @@ module fb_trim_logic_tb;
     trial_errors = 0;
     hold_width_errors = 0;
     searches_started = 0;
+    unsettled_starts = 0;
     target = expected;
   endtask
 
@@ -176,6 +199,27 @@ module fb_trim_logic_tb;
     check(hold_pulses == Trials, $sformatf("%s: %0d HOLD pulses", name, hold_pulses));
     check(trial_errors == 0, {name, ": trial register sequence"});
     check(hold_width_errors == 0, {name, ": HOLD lasts exactly one cycle"});
+    check(unsettled_starts == 0, {name, ": started only with SSDONE high"});
+  endtask
+
+  // Waits until a search has started and ended
+  task automatic finish_search(input string name);
+    int waited = 0;
+    while (!(searches_started > 0 && !TRIM) && waited < SearchLimit) begin
+      cycles(1);
+      waited++;
+    end
+    check(waited < SearchLimit, {name, ": search started and ended"});
+    cycles(1);
+  endtask
+
+  // Waits until soft-start has finished
+  task automatic settle;
+    int waited = 0;
+    while (!SSDONE && waited < SearchLimit) begin
+      cycles(1);
+      waited++;
+    end
   endtask
 
   // One full search with TRIM_START high for high_cycles cycles
@@ -185,16 +229,9 @@ module fb_trim_logic_tb;
     expected = expected_code(part_spread);
     clear_monitors(expected);
     TRIM_START = 1'b1;
-    if (high_cycles >= 2) begin
-      cycles(2);
-      check(TRIM && !RUN && !TRIM_DONE, {name, ": search running"});
-      cycles(high_cycles - 2);
-    end else begin
-      cycles(high_cycles);
-    end
+    cycles(high_cycles);
     TRIM_START = 1'b0;
-    cycles(SearchCycles + 2 - high_cycles);
-    cycles(1);
+    finish_search(name);
     check_search(name, expected);
   endtask
 
@@ -256,6 +293,7 @@ module fb_trim_logic_tb;
     // Aborted search keeps the previous code, with either clock
     foreach (gated_cases[i]) begin
       gated = gated_cases[i];
+      settle();
       kept_code = CODE;
       spread = 0.72;
       TRIM_START = 1'b1;
@@ -276,6 +314,7 @@ module fb_trim_logic_tb;
 
     // EN rising while TRIM_START is still high starts no search
     gated = 1'b1;
+    settle();
     kept_code = CODE;
     spread = 1.30;
     TRIM_START = 1'b1;
@@ -308,6 +347,7 @@ module fb_trim_logic_tb;
 
     // An edge that arrives during a search is served when it ends
     gated = 1'b1;
+    settle();
     spread = 1.20;
     clear_monitors(expected_code(1.20));
     TRIM_START = 1'b1;
@@ -315,7 +355,9 @@ module fb_trim_logic_tb;
     TRIM_START = 1'b0;
     cycles(5);
     TRIM_START = 1'b1;
-    cycles(SearchCycles + 2);
+    #1;
+    check(TRIM && PENDING, "edge during a search: request pending");
+    cycles(SearchCycles + soft_start_cycles + 4);
     check(searches_started == 2 && TRIM, "edge during a search: second search follows");
     cycles(SearchCycles);
     TRIM_START = 1'b0;
@@ -325,6 +367,42 @@ module fb_trim_logic_tb;
     check(trim_edges == 2 * SearchCycles && hold_pulses == 2 * Trials && trial_errors == 0,
           "edge during a search: two whole searches");
 
+    // A request soon after wake-up waits for SSDONE, with CKL running meanwhile
+    gated = 1'b1;
+    soft_start_cycles = 40;
+    EN = 1'b0;
+    cycles(2);
+    EN = 1'b1;
+    spread = 0.78;
+    clear_monitors(expected_code(0.78));
+    cycles(1);
+    TRIM_START = 1'b1;
+    cycles(1);
+    TRIM_START = 1'b0;
+    ckl_edges = 0;
+    cycles(5);
+    check(PENDING && !TRIM && !SSDONE, "early request: pending before SSDONE");
+    check(ckl_edges == 5, $sformatf("early request: CKL runs while pending (%0d edges)",
+                                    ckl_edges));
+    finish_search("early request");
+    check_search("early request", expected_code(0.78));
+    check(!PENDING && gate_enable == 1'b0, "early request: CKL stopped after the search");
+    soft_start_cycles = 12;
+
+    // A TRIM_START pulse of 300 ns inside the high phase of the clock is served
+    gated = 1'b1;
+    settle();
+    spread = 1.12;
+    clear_monitors(expected_code(1.12));
+    @(posedge clk);
+    #(100.0);
+    TRIM_START = 1'b1;
+    #(300.0);
+    TRIM_START = 1'b0;
+    check(PENDING && gate_enable == 1'b0, "short pulse: pending, CKL not yet enabled");
+    finish_search("short pulse");
+    check_search("short pulse", expected_code(1.12));
+
     // RESET_N when idle and during a search
     check(CODE != 4'b1000, "code before reset differs from 1000");
     RESET_N = 1'b0;
@@ -333,6 +411,7 @@ module fb_trim_logic_tb;
     cycles(2);
     RESET_N = 1'b1;
     search("after reset", 1.05, 25);
+    settle();
     TRIM_START = 1'b1;
     cycles(12);
     RESET_N = 1'b0;
