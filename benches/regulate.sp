@@ -12,31 +12,17 @@ VLOAD load_level 0 {iload}
 .include $ROOT/benches/fixture.inc
 
 * operating point near regulation
-.ic v(VOUT)=0.9 v(xdut.ss)={vdd} v(xdut.vc)=0.5
-
-.csparam vdd_value={vdd}
-.csparam vin_value={vin}
-.csparam load_value={iload}
+* The logic's outputs start low, so RUN rises only as the transient starts and
+* the converter goes through its soft-start from this state.
+.ic v(VOUT)=0.9 v(xdut.vc)=0.5
 
 .control
-save v(VOUT) v(LX) i(VDDA_SOURCE) i(VDDP_SOURCE) i(VBIAS_RAIL) i(VSENSE)
-tran 2n 80u 0 5n
-meas tran vout_v avg v(VOUT) from=60u to=80u
-meas tran edge_first when v(LX)=0.9 rise=1 from=59.5u
-meas tran edge_last when v(LX)=0.9 rise=20 from=59.5u
-meas tran idda avg i(VDDA_SOURCE) from=60u to=80u
-meas tran ibias avg i(VBIAS_RAIL) from=60u to=80u
-meas tran iddp avg i(VDDP_SOURCE) from=60u to=80u
-meas tran idivider avg i(VSENSE) from=60u to=80u
-let fsw_mhz = 19/(edge_last - edge_first)/1e6
-let iq_ua = -(idda + ibias)*1e6
-let divider_ua = idivider*1e6
-let power_in = -(vin_value*iddp + vdd_value*(idda + ibias))
-let efficiency_pct = 100*vout_v*load_value/power_in
-echo "vout_v = $&vout_v"
-echo "fsw_mhz = $&fsw_mhz"
-echo "iq_ua = $&iq_ua"
-echo "divider_ua = $&divider_ua"
-echo "efficiency_pct = $&efficiency_pct"
+set wr_singlescale
+set wr_vecnames
+save v(VOUT) v(LX) v(vdda_source) v(vddp_source) i(VDDA_SOURCE) i(VDDP_SOURCE) i(VBIAS_RAIL)
++ i(VSENSE) i(VLOAD_SENSE)
+tran 5n 100u 0 10n
+wrdata regulate.txt v(VOUT) v(LX) v(vdda_source) v(vddp_source) i(VDDA_SOURCE) i(VDDP_SOURCE)
++ i(VBIAS_RAIL) i(VSENSE) i(VLOAD_SENSE)
 .endc
 .end
