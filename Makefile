@@ -35,3 +35,12 @@ $(GATE_NETLIST): rtl/fb_trim_logic.sv flow/synth.tcl
 $(CELL_NETLIST): $(GATE_NETLIST) scripts/netlist_to_spice.py
 	python3 scripts/netlist_to_spice.py $< --cells $(CELL_SPICE) --power VDDA --ground VSS \
 		--ports $(CELL_PORTS) --output $@
+
+# tests of the project's own measurement code
+.PHONY: check clean
+
+check:
+	python3 -m pytest -q tests
+
+clean:
+	rm -rf $(BUILD)

@@ -1,4 +1,5 @@
 fb_ea block testbench
+.include $ROOT/ip/fb_bias.spice
 .include $ROOT/ip/fb_ea.spice
 
 * linear instance: the loop is closed at DC through Lfb (1 TH, open in the AC run), so FB
@@ -10,7 +11,7 @@ Rss_lin vss_hi ss_lin 10k
 Iib_lin ib_lin 0 20n
 Rib_lin ib_lin 0 1G
 Rrun_lin vrun run_lin 1k
-Xlin vdda_lin 0 ref_lin ss_lin fb_lin vc_lin ib_lin run_lin fb_ea
+Xlin vdda_lin 0 ref_lin ss_lin fb_lin vc_lin ib_lin run_lin vrun fb_ea
 Cvc_lin vc_lin 0 10f
 Vshift_lin vcs_lin vc_lin 0.1
 Lfb_lin vcs_lin fb_lin 1T
@@ -25,7 +26,7 @@ Rss_up vss_hi ss_up 10k
 Iib_up ib_up 0 20n
 Rib_up ib_up 0 1G
 Rrun_up vrun run_up 1k
-Xup vdda_up 0 ref_up ss_up fb_up vc_up ib_up run_up fb_ea
+Xup vdda_up 0 ref_up ss_up fb_up vc_up ib_up run_up 0 fb_ea
 Cvc_up vc_up 0 10f
 Vshift_up vcs_up vc_up 0.1
 Lfb_up vcs_up fb_up 1T
@@ -40,7 +41,7 @@ Rss_dn vss_hi ss_dn 10k
 Iib_dn ib_dn 0 20n
 Rib_dn ib_dn 0 1G
 Rrun_dn vrun run_dn 1k
-Xdn vdda_dn 0 ref_dn ss_dn fb_dn vc_dn ib_dn run_dn fb_ea
+Xdn vdda_dn 0 ref_dn ss_dn fb_dn vc_dn ib_dn run_dn 0 fb_ea
 Cvc_dn vc_dn 0 10f
 Vshift_dn vcs_dn vc_dn 0.1
 Lfb_dn vcs_dn fb_dn 1T
@@ -54,17 +55,59 @@ Rref_pd vref ref_pd 10k
 Rss_pd vss_hi ss_pd 10k
 Rib_pd ib_pd 0 1G
 Rrun_pd 0 run_pd 1k
-Xpd vdda_pd 0 ref_pd ss_pd fb_pd vc_pd ib_pd run_pd fb_ea
+Xpd vdda_pd 0 ref_pd ss_pd fb_pd vc_pd ib_pd run_pd 0 fb_ea
 Cvc_pd vc_pd 0 10f
 Rfb_pd ref_pd fb_pd 10k
+
+* start-up from power-down with the real bias, EN and RUN rising together at 5 us
+* The follower loop settles VC at 0.5 V. Vsense_st reads the bias unit on IB_SS.
+Vsup_st sup_st 0 {vdd}
+Rsup_st sup_st vdda_st 0.1
+Ibias_st bias_rail ibias_st 20n
+Rbias_st bias_rail ibias_st 1G
+Dclamp_st ibias_st bias_rail clamp
+Ren_st ven en_st 1k
+Rrun_st ven run_st 1k
+Vsense_st vdda_st ibss_st 0
+Xbias_st vdda_st 0 ibias_st en_st ib_st ibss_st vdda_st vdda_st vdda_st fb_bias
+Cib_st ib_st 0 5f
+Rref_st vref ref_st 10k
+Rss_st vss_hi ss_st 10k
+Xst vdda_st 0 ref_st ss_st fb_st vc_st ib_st run_st 0 fb_ea
+Cvc_st vc_st 0 10f
+Vshift_st fb_st vc_st 0.1
+
+* late start, RUN rising 20 us after EN as after a trim search
+Vsup_lt sup_lt 0 {vdd}
+Rsup_lt sup_lt vdda_lt 0.1
+Ibias_lt bias_rail ibias_lt 20n
+Rbias_lt bias_rail ibias_lt 1G
+Dclamp_lt ibias_lt bias_rail clamp
+Ren_lt ven en_lt 1k
+Rrun_lt vrun_late run_lt 1k
+Xbias_lt vdda_lt 0 ibias_lt en_lt ib_lt vdda_lt vdda_lt vdda_lt vdda_lt fb_bias
+Cib_lt ib_lt 0 5f
+Rref_lt vref ref_lt 10k
+Rss_lt vss_hi ss_lt 10k
+Xlt vdda_lt 0 ref_lt ss_lt fb_lt vc_lt ib_lt run_lt 0 fb_ea
+Cvc_lt vc_lt 0 10f
+Vshift_lt fb_lt vc_lt 0.1
 
 * shared drives
 Vref vref 0 0.6
 Vsshi vss_hi 0 {vdd}
 Vrun vrun 0 {vdd}
+Vbias_rail bias_rail 0 {vdd}
+Ven ven 0 pwl(0 0 5u 0 5.002u {vdd})
+Vrun_late vrun_late 0 pwl(0 0 25u 0 25.002u {vdd})
+.model clamp d is=1e-15
 
 .control
 save v(ref_lin) v(fb_lin) v(vc_lin) i(vsup_lin) i(vsup_pd) v(vc_up) v(vc_dn)
+foreach k 1 2 3 4 5 6 7 8 9 10
+  save @m.xst.xmtail{$k}.msky130_fd_pr__pfet_01v8[id] @m.xlt.xmtail{$k}.msky130_fd_pr__pfet_01v8[id]
+end
+save i(vsense_st)
 op
 let offset_mv = (v(fb_lin) - v(ref_lin)) * 1000
 let vc_op_v = v(vc_lin)
@@ -98,5 +141,51 @@ let vc_slew_up_mv_us = 300 / ((up_t2 - up_t1) * 1e6)
 let vc_slew_down_mv_us = 300 / ((dn_t2 - dn_t1) * 1e6)
 let windup_us = (windup_t - 100u) * 1e6
 print vc_slew_up_mv_us vc_slew_down_mv_us vc_high_v vc_low_v windup_us
+
+* start-up time, from RUN until the tail current stays within 5 % of its final value
+let tail_st = 0
+let tail_lt = 0
+foreach k 1 2 3 4 5 6 7 8 9 10
+  let tail_st = tail_st + @m.xst.xmtail{$k}.msky130_fd_pr__pfet_01v8[id]
+  let tail_lt = tail_lt + @m.xlt.xmtail{$k}.msky130_fd_pr__pfet_01v8[id]
+end
+let bias_st = i(vsense_st)
+meas tran tail_st_end avg tail_st from=200u to=260u
+meas tran tail_lt_end avg tail_lt from=200u to=260u
+meas tran bias_st_end avg bias_st from=200u to=260u
+let error_st = abs(tail_st / tail_st_end - 1)
+let error_lt = abs(tail_lt / tail_lt_end - 1)
+let error_bias = abs(bias_st / bias_st_end - 1)
+meas tran settle_st when error_st=0.05 fall=last
+meas tran settle_lt when error_lt=0.05 fall=last
+meas tran settle_bias when error_bias=0.05 fall=last
+
+* A settling point only counts if the current stays in the band to the end of the run.
+let after_st = settle_st + 20n
+let after_lt = settle_lt + 20n
+let after_bias = settle_bias + 20n
+meas tran error_st_after max error_st from=$&after_st to=260u
+meas tran error_lt_after max error_lt from=$&after_lt to=260u
+meas tran error_bias_after max error_bias from=$&after_bias to=260u
+let startup_us = (settle_st - 5u) * 1e6
+let startup_late_us = (settle_lt - 25u) * 1e6
+let bias_us = (settle_bias - 5u) * 1e6
+let startup_tail_na = tail_st_end * 1e9
+if error_st_after < 0.05
+  print startup_us
+else
+  echo "startup_us not measured, the tail current leaves the 5 % band"
+end
+if error_lt_after < 0.05
+  print startup_late_us
+else
+  echo "startup_late_us not measured, the tail current leaves the 5 % band"
+end
+if error_bias_after < 0.05
+  print bias_us
+else
+  echo "bias_us not measured, the bias current leaves the 5 % band"
+end
+print startup_tail_na
 .endc
 .end

@@ -10,10 +10,11 @@ Rss vdda ss 10k
 Iib ib 0 20n
 Rib ib 0 1G
 Rrun vdda run 1k
+Rdone vdda ssdone 1k
 Vos vos 0 0.9
 
 Xdiv vos fb 0 fb_divider
-Xea vdda 0 ref ss fb vc ib run fb_ea
+Xea vdda 0 ref ss fb vc ib run ssdone fb_ea
 Cvc vc 0 10f
 
 .control

@@ -7,7 +7,7 @@
 * bias and reference path
 XBIAS VDDA VSS IBIAS EN IB_EA IB_SS IB_RAMP IB_CMP IB_CLK fb_bias
 XDIVIDER VOS FB VSS fb_divider
-XEA VDDA VSS VREF SS FB VC IB_EA RUN fb_ea
+XEA VDDA VSS VREF SS FB VC IB_EA RUN SSDONE fb_ea
 XSOFTSTART VDDA VSS IB_SS READY SS SSDONE fb_softstart
 
 * modulator
