@@ -1,80 +1,73 @@
-* fb_comparator, clock-synchronized PWM comparator after "Design of buck converter circuits operating in weak-inversion region", section II, Fig. 9
+* fb_comparator, the clock-synchronized PWM comparator of "Design of buck converter circuits operating in weak-inversion region", section II, Fig. 9
 .subckt fb_comparator VDDA VSS INP INN RST IB EN OUT
 
-* bias diode and 40 nA tail
-XM0 IB IB VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM1A tail IB VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM1B tail IB VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* bias and 40 nA tail
+XMB IB IB VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode for the 20 nA unit
+XMTA tail IB VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail, two units
+XMTB tail IB VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as above
 
-* input pair, 16 um2 each, wide so that it stays in weak inversion
-XM2 da INP tail tail sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XM3 db INN tail tail sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* input pair
+* The wells go to VDDA. On the tail, the gate on the target side would load the
+* tail with about 2 fF/um2, and 40 nA could not carry the tail up a 1 V/us ramp.
+* The ramp then sees 77 fF at 0 V rising to 95 fF at 1 V.
+XMPA da INP tail VDDA sky130_fd_pr__pfet_01v8_lvt w=12 l=5 nf=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 60 um2 each, pair offset sigma 2 mV
+XMPB db INN tail VDDA sky130_fd_pr__pfet_01v8_lvt w=12 l=5 nf=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as above
 
-* input loads
-XM5A da da VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM5B da da VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM6A db db VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM6B db db VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* push-pull first stage
+XMDA da da VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ ramp-side load
+XMDB db db VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ target-side load
+XM7 x db VSS VSS sky130_fd_pr__nfet_01v8 w=0.8 l=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ pull-down, width sets a zero systematic offset
+XM16A pas da VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ stacked pair copies about half the ramp side
+XM16B pa da pas VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as above
+XM4 pa pa VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pull-up mirror input
+XM15A x pa VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pull-up, four units
+XM15B x pa VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as above
+XM15C x pa VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as above
+XM15D x pa VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as above
 
-* keep-alive, about 5 nA into each load
-* Without it the INN-side mirror falls nearly off during the ramp and lags the crossing by a further 30 ns.
-XM19 da IB VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM20 db IB VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* class-AB second stage
+* XM13 keeps l=1. At l=0.5 it leaks 35 nA at ff and 70 C, which beats XM12 and
+* fires the output with no input at all.
+XM13S ys RST VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ open while RST is high
+XM13 OUT x ys VDDA sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ low threshold turns on early in the fall of x
+XM12A OUT da os VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ adaptive load, stacked pair copies half the ramp side
+XM12B os da VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as above
 
-* first stage output pull-down, twice the ramp-side current
-XM7A x da VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM7B x da VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM7C x da VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM7D x da VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* first stage output pull-up, twice the INN-side current
-XM8 pb db VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM9 pb pb VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM15A x pb VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM15B x pb VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM15C x pb VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM15D x pb VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* adaptive pull-up, M12 carries at most half the ramp-side current (20 nA)
-XM16 pa da VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM4 pa pa VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM12 y pa VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* second stage pull-down, standard threshold so that a 10 mV deficit never trips it
-XM13 y x VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* output latch
+* OUT pulls x down once it rises, so the comparator holds its decision until the
+* next reset, also through the held cycle of a trim search.
+XMFA x OUT xf VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weaker than XMRX
+XMFB xf rstb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ opens the latch during the reset
 
 * reset of both stages
-* The first stage stays held after RST until a copy of the ramp-side current has discharged rstx, because the INN-side mirror keeps the last cycle's current for tens of ns after the ramp is discharged.
-XM10 x RST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM10B x rstx VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM17 rstx rstb VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM18 rstx da VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM11 y rstb VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* XMEQ shorts the two loads while the ramp is emptied. Each cycle then starts
+* balanced, whatever the last one did, and the target side takes over as soon
+* as the ramp passes VC, even at VC = 0.
+XMEQ da RST db VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ a few kohm against 40 nA
+XMRX x rstb VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tens of uA against the 80 nA pull-down
+XMRYA OUT RST ry VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ waits for x high, so XM13 is already off
+XMRYB ry x VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as above
+XMIP rstb RST VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ reset inverter, RST edges are 2 ns
+XMIN rstb RST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as above
 
-* power-down, EN low holds x low, y high and the bias diode off
-XM21 x enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM22 y EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM23 IB EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* reset and enable inverters, long channels against slow edges
-XM24 rstb RST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM25 rstb RST VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM26 enb EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM27 enb EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* output inverter
-XM28 OUT y VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XM29 OUT y VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* power-down, EN low opens IB and holds x high and OUT low
+XMPDB IB EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ leakage only
+XMPDX x EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ leakage only
+XMPDO OUT enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ leakage only
+XMENP enb EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ enable inverter, long against slow edges
+XMENN enb EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as above
 
 * wire load
 C1 tail VSS 1f
 C2 da VSS 1f
 C3 db VSS 1f
 C4 x VSS 1f
-C5 pb VSS 1f
-C6 pa VSS 1f
-C7 y VSS 1f
-C8 rstx VSS 1f
-C9 rstb VSS 1f
-C10 enb VSS 1f
+C5 pa VSS 1f
+C6 pas VSS 1f
+C7 ys VSS 1f
+C8 xf VSS 1f
+C9 ry VSS 1f
+C10 rstb VSS 1f
+C11 enb VSS 1f
+C12 os VSS 1f
 .ends fb_comparator
