@@ -1,7 +1,7 @@
 * fb_pwm_core
 .subckt fb_pwm_core VDDA VSS IB_RAMP IB_CMP RST TRIM HOLD CODE0 CODE1 CODE2 CODE3 VC VREF EN CMP
 
-XRAMP VDDA VSS IB_RAMP RST TRIM HOLD CODE0 CODE1 CODE2 CODE3 RAMP fb_ramp
+XRAMP VDDA VSS IB_RAMP EN RST TRIM HOLD CODE0 CODE1 CODE2 CODE3 RAMP fb_ramp
 XCMP VDDA VSS RAMP TARGET RST IB_CMP EN CMP fb_comparator
 
 * target select, VREF in place of VC during a search
