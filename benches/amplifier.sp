@@ -11,7 +11,7 @@ Rss_lin vss_hi ss_lin 10k
 Iib_lin ib_lin 0 20n
 Rib_lin ib_lin 0 1G
 Rrun_lin vrun run_lin 1k
-Xlin vdda_lin 0 ref_lin ss_lin fb_lin vc_lin ib_lin run_lin vrun fb_ea
+Xlin vdda_lin 0 ref_lin ss_lin fb_lin vc_lin ib_lin run_lin vrun 0 0 fb_ea
 Cvc_lin vc_lin 0 10f
 Vshift_lin vcs_lin vc_lin 0.1
 Lfb_lin vcs_lin fb_lin 1T
@@ -26,7 +26,7 @@ Rss_up vss_hi ss_up 10k
 Iib_up ib_up 0 20n
 Rib_up ib_up 0 1G
 Rrun_up vrun run_up 1k
-Xup vdda_up 0 ref_up ss_up fb_up vc_up ib_up run_up 0 fb_ea
+Xup vdda_up 0 ref_up ss_up fb_up vc_up ib_up run_up 0 0 0 fb_ea
 Cvc_up vc_up 0 10f
 Vshift_up vcs_up vc_up 0.1
 Lfb_up vcs_up fb_up 1T
@@ -41,7 +41,7 @@ Rss_dn vss_hi ss_dn 10k
 Iib_dn ib_dn 0 20n
 Rib_dn ib_dn 0 1G
 Rrun_dn vrun run_dn 1k
-Xdn vdda_dn 0 ref_dn ss_dn fb_dn vc_dn ib_dn run_dn 0 fb_ea
+Xdn vdda_dn 0 ref_dn ss_dn fb_dn vc_dn ib_dn run_dn 0 0 0 fb_ea
 Cvc_dn vc_dn 0 10f
 Vshift_dn vcs_dn vc_dn 0.1
 Lfb_dn vcs_dn fb_dn 1T
@@ -55,7 +55,7 @@ Rref_pd vref ref_pd 10k
 Rss_pd vss_hi ss_pd 10k
 Rib_pd ib_pd 0 1G
 Rrun_pd 0 run_pd 1k
-Xpd vdda_pd 0 ref_pd ss_pd fb_pd vc_pd ib_pd run_pd 0 fb_ea
+Xpd vdda_pd 0 ref_pd ss_pd fb_pd vc_pd ib_pd run_pd 0 0 vrun fb_ea
 Cvc_pd vc_pd 0 10f
 Rfb_pd ref_pd fb_pd 10k
 
@@ -73,7 +73,7 @@ Xbias_st vdda_st 0 ibias_st en_st ib_st ibss_st vdda_st vdda_st vdda_st fb_bias
 Cib_st ib_st 0 5f
 Rref_st vref ref_st 10k
 Rss_st vss_hi ss_st 10k
-Xst vdda_st 0 ref_st ss_st fb_st vc_st ib_st run_st 0 fb_ea
+Xst vdda_st 0 ref_st ss_st fb_st vc_st ib_st run_st 0 0 0 fb_ea
 Cvc_st vc_st 0 10f
 Vshift_st fb_st vc_st 0.1
 
@@ -89,7 +89,7 @@ Xbias_lt vdda_lt 0 ibias_lt en_lt ib_lt vdda_lt vdda_lt vdda_lt vdda_lt fb_bias
 Cib_lt ib_lt 0 5f
 Rref_lt vref ref_lt 10k
 Rss_lt vss_hi ss_lt 10k
-Xlt vdda_lt 0 ref_lt ss_lt fb_lt vc_lt ib_lt run_lt 0 fb_ea
+Xlt vdda_lt 0 ref_lt ss_lt fb_lt vc_lt ib_lt run_lt 0 0 0 fb_ea
 Cvc_lt vc_lt 0 10f
 Vshift_lt fb_lt vc_lt 0.1
 

@@ -38,5 +38,4 @@ RESR esr 0 5m
 VSENSE VOUT VOS 0
 
 * load, a sink that loses its current below 0.1 V like a real one
-VLOAD_SENSE VOUT load 0
-BLOAD load 0 I = v(load_level) * tanh(max(v(load), 0) / 0.05)
+BLOAD VOUT 0 I = v(load_level) * tanh(max(v(VOUT), 0) / 0.05)

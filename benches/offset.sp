@@ -13,13 +13,13 @@ Rrun vdda run 1k
 Rdone vdda ssdone 1k
 Vos vos 0 0.9
 
-Xdiv vos fb 0 fb_divider
-Xea vdda 0 ref ss fb vc ib run ssdone fb_ea
+Xdiv vos fb mid 0 fb_divider
+Xea vdda 0 ref ss fb vc ib run ssdone 0 0 fb_ea
 Cvc vc 0 10f
 
 .control
 save v(vc)
-dc vos 0.87 0.93 10u
+dc vos 0.87 0.93 25u
 * VC falls as VOS rises; a missing crossing voids the run
 meas dc vos_cross when v(vc)=0.5 fall=1
 let vout_offset_mv = (vos_cross - 0.9) * 1000

@@ -77,12 +77,6 @@ RMONITOR monitor_source monitor_gate 1Meg
 XMONITOR monitor_drain monitor_gate vdda_source vdda_source sky130_fd_pr__pfet_01v8 w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
 VMONITOR_DRAIN monitor_drain 0 {vdd-0.4}
 
-* Trapezoidal integration rings on the sharp RST edge and, through the comparator's
-* large input pair, throws the ramp up by more than 100 mV at each reset. Gear does not,
-* and the tighter tolerance keeps the charge that RST leaves on the ramp the same from
-* cycle to cycle, where the default lets it wander by 10 mV.
-.option method=gear reltol=1e-4
-
 .control
 save v(xcore.ramp) v(xcore.xramp.gate) i(vmonitor_drain) i(vcore_sense)
 tran 0.5n 45.1u 0 2n

@@ -13,16 +13,18 @@ VLOAD load_level 0 {iload}
 
 * operating point near regulation
 * The logic's outputs start low, so RUN rises only as the transient starts and
-* the converter goes through its soft-start from this state.
-.ic v(VOUT)=0.9 v(xdut.vc)=0.5
+* the converter goes through its whole start-up from this state. Under load the
+* output sags in the preset window and takes about 100 us to settle again, so
+* the run is 150 us long.
+.ic v(VOUT)=0.9
 
 .control
 set wr_singlescale
 set wr_vecnames
 save v(VOUT) v(LX) v(vdda_source) v(vddp_source) i(VDDA_SOURCE) i(VDDP_SOURCE) i(VBIAS_RAIL)
-+ i(VSENSE) i(VLOAD_SENSE)
-tran 5n 100u 0 10n
++ i(VSENSE) i(LCOIL)
+tran 5n 150u 0 10n
 wrdata regulate.txt v(VOUT) v(LX) v(vdda_source) v(vddp_source) i(VDDA_SOURCE) i(VDDP_SOURCE)
-+ i(VBIAS_RAIL) i(VSENSE) i(VLOAD_SENSE)
++ i(VBIAS_RAIL) i(VSENSE) i(LCOIL)
 .endc
 .end

@@ -14,8 +14,7 @@ STILL_FRACTION = 0.002
 GRID_S = 5e-9
 SETTLE_FRACTION = 0.02
 RECOVER_FRACTION = 0.01
-SOFT_START = "v(xdut.ss)"
-SOFT_START_LEVEL_V = 0.02
+POWER = "v(xdut.power)"
 
 
 class MeasureError(Exception):
@@ -129,19 +128,19 @@ def settled(final, drift, notes):
 
 
 def bias_error(data, enable_time, notes):
-    """Largest distance of a bias node from its final level as soft-start begins."""
-    nodes = [name for name in data if name not in ("time", "v(vout)", "v(en)", SOFT_START)]
-    if SOFT_START not in data or not nodes:
+    """Largest distance of a bias node from its final level as the power FETs start."""
+    nodes = [name for name in data if name not in ("time", "v(vout)", "v(en)", POWER)]
+    if POWER not in data or not nodes:
         return {}
     time = data["time"]
     try:
-        start = crossing(time, data[SOFT_START], SOFT_START_LEVEL_V, start=enable_time)
+        start = crossing(time, data[POWER], 0.5 * np.max(data[POWER]), start=enable_time)
     except MeasureError:
-        notes.append("soft-start never began")
+        notes.append("the power FETs never started")
         return {}
     errors = [abs(np.interp(start, time, data[node]) - final_level(time, data[node])[0])
               for node in nodes]
-    return {"bias_error_mv": 1e3 * max(errors), "soft_start_us": (start - enable_time) * 1e6}
+    return {"bias_error_mv": 1e3 * max(errors), "power_us": (start - enable_time) * 1e6}
 
 
 def wake_figures(vectors, notes):
@@ -209,7 +208,9 @@ def regulate_figures(vectors, notes):
     controller = -(mean("i(vdda_source)") + mean("i(vbias_rail)"))
     power_in = -(mean("v(vddp_source)") * mean("i(vddp_source)")
                  + mean("v(vdda_source)") * (mean("i(vdda_source)") + mean("i(vbias_rail)")))
-    power_out = float(np.mean(vout[chosen] * data["i(vload_sense)"][chosen]))
+    # Power out is what the coil delivers, so that a capacitor still charging or discharging
+    # slowly counts on the right side.
+    power_out = float(np.mean(vout[chosen] * data["i(lcoil)"][chosen]))
     figures.update({
         "fsw_mhz": (edges.size - 1) / (edges[-1] - edges[0]) / 1e6,
         "iq_ua": controller * 1e6,
@@ -224,7 +225,7 @@ BENCHES = {
     "step": (step_figures, ["v(vout)", "v(load_level)"]),
     "regulate": (regulate_figures, ["v(vout)", "v(lx)", "v(vdda_source)", "v(vddp_source)",
                                     "i(vdda_source)", "i(vddp_source)", "i(vbias_rail)",
-                                    "i(vsense)", "i(vload_sense)"]),
+                                    "i(vsense)", "i(lcoil)"]),
 }
 
 

@@ -10,7 +10,7 @@ VLOAD load_level 0 PWL(0 2m 90u 2m 91u 12m)
 .param coil_start=2m vout_start=0.9
 .include $ROOT/benches/fixture.inc
 
-.ic v(VOUT)=0.9 v(xdut.vc)=0.5
+.ic v(VOUT)=0.9
 
 .control
 set wr_singlescale

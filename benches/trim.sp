@@ -54,11 +54,11 @@ meas tran peak3 max v(xdut.xcore.ramp) from=166.25u to=167.25u
 meas tran peak4 max v(xdut.xcore.ramp) from=167.25u to=168.25u
 meas tran peak5 max v(xdut.xcore.ramp) from=168.25u to=169.25u
 
-let code_first = 8*(first3 > vhalf) + 4*(first2 > vhalf) + 2*(first1 > vhalf) + (first0 > vhalf)
-let code_kept = 8*(kept3 > vhalf) + 4*(kept2 > vhalf) + 2*(kept1 > vhalf) + (kept0 > vhalf)
+let code_first = 8*(first3 gt vhalf) + 4*(first2 gt vhalf) + 2*(first1 gt vhalf) + (first0 gt vhalf)
+let code_kept = 8*(kept3 gt vhalf) + 4*(kept2 gt vhalf) + 2*(kept1 gt vhalf) + (kept0 gt vhalf)
 let search_wait_us = (first_t - ssdone_t)*1e6
 let abort_start_us = second_t*1e6
-let wake_searches = wake_trim_v > vhalf
+let wake_searches = wake_trim_v gt vhalf
 let code_changed = code_kept ne code_first
 let peak_v = peak5
 let peaks = vector(5)

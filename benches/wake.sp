@@ -17,10 +17,10 @@ VLOAD load_level 0 {iload}
 .control
 set wr_singlescale
 set wr_vecnames
-save v(VOUT) v(EN) v(xdut.ss) v(xdut.vc) v(xdut.xea.pb) v(xdut.ib_ss) v(xdut.ib_ramp)
+save v(VOUT) v(EN) v(xdut.power) v(xdut.xea.pb) v(xdut.ib_ss) v(xdut.ib_ramp)
 + v(xdut.ib_cmp) v(xdut.ib_clk)
-tran 5n 160u 0 10n
-wrdata wake.txt v(VOUT) v(EN) v(xdut.ss) v(xdut.xea.pb) v(xdut.ib_ss) v(xdut.ib_ramp)
+tran 5n 200u 0 10n
+wrdata wake.txt v(VOUT) v(EN) v(xdut.power) v(xdut.xea.pb) v(xdut.ib_ss) v(xdut.ib_ramp)
 + v(xdut.ib_cmp) v(xdut.ib_clk)
 .endc
 .end

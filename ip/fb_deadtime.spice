@@ -1,5 +1,5 @@
 * fb_deadtime
-.subckt fb_deadtime VDDA VSS RST CMP RUN SSDONE GPS GNS PON NON READY
+.subckt fb_deadtime VDDA VSS RST CMP RUN POWER GPS GNS PON NON READY PWM
 
 * PWM latch, set by RST and cleared by CMP
 XMQ1P Q1HEAD CMP VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ NOR, minimum for the 1 MHz toggle
@@ -31,22 +31,24 @@ XMSNN GNOFF GNS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 XMSPP GPOFFB GPS VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ strong pull-up puts the threshold near 1.3 V, so GP is well off
 XMSPN GPOFFB GPS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak pull-down, as above
 
-* high-side request, PWM and READY and the low side off
+* high-side request, PWM and POWER and the low side off
+* POWER follows READY once the preset window is over, so the PWM latch runs while both
+* power FETs are still off.
 XMH1P PONB PWM VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ NAND3, minimum
-XMH2P PONB READY VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as above
+XMH2P PONB POWER VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as above
 XMH3P PONB GNOFF VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as above
 XMH1N PONB PWM H1MID VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ three-high stack, twice as wide
-XMH2N H1MID READY H2MID VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as above
+XMH2N H1MID POWER H2MID VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as above
 XMH3N H2MID GNOFF VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as above
 XMH4P PON PONB VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ drives the first driver gate and its wire
 XMH4N PON PONB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as above
 
-* low-side request, PWM low and SSDONE and the high side off
+* low-side request, PWM low and POWER and the high side off
 XML1P NONB PWMB VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ NAND3, minimum
-XML2P NONB SSDONE VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as above
+XML2P NONB POWER VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as above
 XML3P NONB GPOFF VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as above
 XML1N NONB PWMB L1MID VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ three-high stack, twice as wide
-XML2N L1MID SSDONE L2MID VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as above
+XML2N L1MID POWER L2MID VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as above
 XML3N L2MID GPOFF VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as above
 XML4P NON NONB VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ drives the first driver gate and its wire
 XML4N NON NONB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ as above
@@ -56,7 +58,6 @@ XMGON GPOFF GPOFFB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.1
 * wire loads
 CWQ1HEAD Q1HEAD VSS 1f
 CWQ3HEAD Q3HEAD VSS 1f
-CWPWM PWM VSS 1f
 CWPWMB PWMB VSS 1f
 CWRUNB RUNB VSS 1f
 CWY1HEAD Y1HEAD VSS 1f

@@ -1,13 +1,35 @@
 * fb_ea: two-stage Miller error amplifier with slew boost (Ahn et al., "Design of buck converter circuits operating in weak-inversion region", section II)
-.subckt fb_ea VDDA VSS REF SS FB VC IB RUN SSDONE
+.subckt fb_ea VDDA VSS REF SS FB VC IB RUN SSDONE PRESET PARK
 
 * run control
 XMinvp RUNB RUN VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic inverter, no static current
 XMinvn RUNB RUN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMibsw PB RUN IB VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ opens IB when RUN is low
 XMpboff PB RUN VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ parks every PMOS mirror off
-XMvcdis VC RUNB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ discharges VC and Cc in a few us
-XMxdis X RUNB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ starts the first stage from a known state
+XMhldp PARKB PARK VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ PARK inverter
+XMhldn PARKB PARK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as above
+
+* first stage parked
+* While PARK is high, VC is held at a preset level from outside and the Miller loop is open, so X
+* would drift and throw VC off when it is let go. X is held instead at XR, where a copy of
+* XMcs carries what XMcs carries once the comparator runs: the 30 nA load and about as much
+* again that the comparator's reset pumps into VC through TARGET in every cycle (whole
+* circuit at tt). The copy is exact because narrower devices sit in another model bin.
+XMxrp1 XRS PB VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ twelve 5 nA units
+XMxrp2 XRS PB VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMxrp3 XRS PB VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMxrp4 XRS PB VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMxrp5 XRS PB VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMxrp6 XRS PB VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMxrp7 XRS PB VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMxrp8 XRS PB VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMxrp9 XRS PB VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMxrp10 XRS PB VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMxrp11 XRS PB VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMxrp12 XRS PB VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMxrsw XR PARKB XRS VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ no current once PARK falls
+XMxr XR XR VSS VSS sky130_fd_pr__nfet_01v8 w=3.36 l=6.4 ad=0.97 as=0.97 pd=7.4 ps=7.4 $ copy of XMcs
+XMxd X PARK XR VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ a few hundred kohm, far below the first stage's output resistance
 
 * bias diode
 * Every PMOS mirror on PB is built from one 1 x 4 um unit at 5 nA, so PB carries about 80 um2
@@ -38,22 +60,24 @@ XMdio D D VSS VSS sky130_fd_pr__nfet_01v8 w=10.5 l=6.4 ad=3.05 as=3.05 pd=21.58 
 XMmir X D VSS VSS sky130_fd_pr__nfet_01v8 w=10.5 l=6.4 ad=3.05 as=3.05 pd=21.58 ps=21.58
 
 * second stage
-XMload1 VC PB VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 20 nA, below the tail
+XMload1 VC PB VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 30 nA, so VC rises at 6 mV/us while the output follows soft-start
 XMload2 VC PB VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMload3 VC PB VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMload4 VC PB VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMcs VC X VSS VSS sky130_fd_pr__nfet_01v8 w=2.24 l=6.4 ad=0.65 as=0.65 pd=5.06 ps=5.06 $ weaker than XMdio, so X rests about 60 mV above D and the boost stays off
+XMload5 VC PB VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMload6 VC PB VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMcs VC X VSS VSS sky130_fd_pr__nfet_01v8 w=3.36 l=6.4 ad=0.97 as=0.97 pd=7.4 ps=7.4 $ weaker than XMdio, so X rests about 60 mV above D and the boost stays off
 
 * compensation
-* Rz also cancels the 2.1 Mohm of 1/gm of XMcs, so it is sized with the second-stage current.
-XRz1 X RZ1 VSS sky130_fd_pr__res_high_po_0p35 l=600 $ eight segments, 4.8 Mohm in all
-XRz2 RZ1 RZ2 VSS sky130_fd_pr__res_high_po_0p35 l=600
-XRz3 RZ2 RZ3 VSS sky130_fd_pr__res_high_po_0p35 l=600
-XRz4 RZ3 RZ4 VSS sky130_fd_pr__res_high_po_0p35 l=600
-XRz5 RZ4 RZ5 VSS sky130_fd_pr__res_high_po_0p35 l=600
-XRz6 RZ5 RZ6 VSS sky130_fd_pr__res_high_po_0p35 l=600
-XRz7 RZ6 RZ7 VSS sky130_fd_pr__res_high_po_0p35 l=600
-XRz8 RZ7 Y VSS sky130_fd_pr__res_high_po_0p35 l=600
+* Rz also cancels the 1.4 Mohm of 1/gm of XMcs, so it is sized with the second-stage current.
+XRz1 X RZ1 VSS sky130_fd_pr__res_high_po_0p35 l=514 $ eight segments, 4.1 Mohm in all
+XRz2 RZ1 RZ2 VSS sky130_fd_pr__res_high_po_0p35 l=514
+XRz3 RZ2 RZ3 VSS sky130_fd_pr__res_high_po_0p35 l=514
+XRz4 RZ3 RZ4 VSS sky130_fd_pr__res_high_po_0p35 l=514
+XRz5 RZ4 RZ5 VSS sky130_fd_pr__res_high_po_0p35 l=514
+XRz6 RZ5 RZ6 VSS sky130_fd_pr__res_high_po_0p35 l=514
+XRz7 RZ6 RZ7 VSS sky130_fd_pr__res_high_po_0p35 l=514
+XRz8 RZ7 Y VSS sky130_fd_pr__res_high_po_0p35 l=514
 XCc1 Y VC sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85 $ four 1.25 pF plates, 5.0 pF
 XCc2 Y VC sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
 XCc3 Y VC sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
@@ -67,10 +91,12 @@ XCc4 Y VC sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
 * Boost current never flows through Rz, so VC does not step when it starts. At DC, though, the
 * Y sink can only be fed from X through Rz, which holds X low and the boost on until FB is some
 * 10 to 20 mV above REF. XMnboff therefore cuts the boost once soft-start is done, so in Run the
-* amplifier is linear and has no such second state.
+* amplifier is linear and has no such second state, and XMnboff2 cuts it in the preset window,
+* where its latching would overshoot the duty loop.
 XMsense NB X D D sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ wide and short for a low trip point
 XMnb NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMnboff NB SSDONE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ far stronger than XMnb
+XMnboff2 NB PRESET VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as XMnboff
 XMrest X NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1:1 with XMnb
 XMpbbk PBB NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMpbb PBB PBB VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak diode, so the boost mirrors have a large gain
@@ -103,6 +129,9 @@ C3 D VSS 1f
 C4 X VSS 1f
 C5 Y VSS 1f
 C6 RUNB VSS 1f
+C22 PARKB VSS 1f
+C23 XR VSS 1f
+C24 XRS VSS 1f
 C7 NB VSS 1f
 C8 PBB VSS 1f
 C9 LT VSS 1f

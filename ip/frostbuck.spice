@@ -1,14 +1,16 @@
 * frostbuck
 .include fb_pwm_core.spice
+.include fb_preset.spice
 .include fb_power_stage.spice
 
 .subckt frostbuck VDDA VDDP VSS LX VOS VREF IBIAS CLK EN TRIM_START RESET_N TRIM_DONE
 
 * bias and reference path
 XBIAS VDDA VSS IBIAS EN IB_EA IB_SS IB_RAMP IB_CMP IB_CLK fb_bias
-XDIVIDER VOS FB VSS fb_divider
-XEA VDDA VSS VREF SS FB VC IB_EA RUN SSDONE fb_ea
-XSOFTSTART VDDA VSS IB_SS READY SS SSDONE fb_softstart
+XDIVIDER VOS FB MID VSS fb_divider
+XEA VDDA VSS VREF SS FBA VC IB_EA RUN SSDONE PRESET PARK fb_ea
+XSOFTSTART VDDA VSS IB_SS RUN READY FB SS SSDONE PARK PRESET POWER fb_softstart
+XPRESET VDDA VSS PARK PWM PRESET FB MID VC FBA fb_preset
 
 * modulator
 XCORE VDDA VSS IB_RAMP IB_CMP RST TRIM HOLD CODE0 CODE1 CODE2 CODE3 VC VREF EN CMP fb_pwm_core
@@ -17,12 +19,18 @@ XTRIM VDDA VSS CKL CMP EN TRIM_START RESET_N SSDONE CODE0 CODE1 CODE2 CODE3 TRIM
 + PENDING fb_trim_logic
 
 * power path
-XDEADTIME VDDA VSS RST CMP RUN SSDONE GP GN PON NON READY fb_deadtime
+XDEADTIME VDDA VSS RST CMP RUN POWER GP GN PON NON READY PWM fb_deadtime
 XDRIVER VDDP VSS PON NON GP GN fb_driver
 XPOWER VDDP VSS GP GN LX fb_power_stage
 
 * wire loads between blocks
 CWFB FB VSS 5f
+CWMID MID VSS 5f
+CWFBA FBA VSS 5f
+CWPRESET PRESET VSS 5f
+CWPARK PARK VSS 5f
+CWPOWER POWER VSS 5f
+CWPWM PWM VSS 5f
 CWSS SS VSS 5f
 CWSSDONE SSDONE VSS 5f
 CWVC VC VSS 5f

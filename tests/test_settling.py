@@ -150,34 +150,34 @@ def test_wake_still_moving_gives_no_figure(tmp_path):
 def test_wake_bias_error_takes_the_worst_node(tmp_path, slower_first):
     time = np.arange(0, 160e-6, STEP)
     vout = first_order(time, 0.0, 0.9, 2e-6, 5e-6)
-    soft_start = np.clip((time - 12e-6) * 15e3, 0, 0.9)
-    # soft-start passes 20 mV at 13.33 us, when two nodes parked at 1.8 V are 5 mV and
-    # 1 mV short of their final 1.2 V
-    elapsed = 12e-6 + 0.02 / 15e3 - 2e-6
+    power = np.where(time < 13e-6, 0.0, 1.8)
+    # POWER rises at 13 us, when two nodes parked at 1.8 V are 5 mV and 1 mV short of
+    # their final 1.2 V
+    elapsed = 13e-6 - 2e-6
     fast = first_order(time, 1.8, 1.2, 2e-6, elapsed / math.log(600 / 1))
     slow = first_order(time, 1.8, 1.2, 2e-6, elapsed / math.log(600 / 5))
     nodes = {"v(xdut.first)": slow if slower_first else fast,
              "v(xdut.second)": fast if slower_first else slow}
     code, figures, _ = run("wake", write(tmp_path / "wake.txt",
                                          {"time": time, "v(VOUT)": vout,
-                                          "v(EN)": enable_edge(time), "v(xdut.ss)": soft_start,
+                                          "v(EN)": enable_edge(time), "v(xdut.power)": power,
                                           **nodes}))
     assert code == 0
-    assert figures["soft_start_us"] == pytest.approx(10 + 0.02 / 15e3 * 1e6, abs=0.01)
+    assert figures["power_us"] == pytest.approx(11, abs=0.01)
     assert figures["bias_error_mv"] == pytest.approx(5.0, rel=0.02)
 
 
 def test_wake_bias_error_printed_for_an_unregulated_output(tmp_path):
     time = np.arange(0, 160e-6, STEP)
     vout = first_order(time, 0.0, 1.77, 2e-6, 5e-6)
-    soft_start = np.clip((time - 12e-6) * 15e3, 0, 0.9)
+    power = np.where(time < 13e-6, 0.0, 1.8)
     node = first_order(time, 1.8, 1.2, 2e-6, 1e-6)
     code, figures, notes = run("wake", write(tmp_path / "wake.txt",
                                              {"time": time, "v(VOUT)": vout,
                                               "v(EN)": enable_edge(time),
-                                              "v(xdut.ss)": soft_start, "v(xdut.pb)": node}))
+                                              "v(xdut.power)": power, "v(xdut.pb)": node}))
     assert code == 0
-    assert set(figures) == {"bias_error_mv", "soft_start_us"}
+    assert set(figures) == {"bias_error_mv", "power_us"}
     assert "not regulated" in notes
 
 
@@ -259,7 +259,7 @@ def regulate_columns(time, vout_level, period=1e-6, duty=0.5, vin=1.8):
         "i(vddp_source)": np.full(time.shape, -5.5e-3),
         "i(vbias_rail)": np.full(time.shape, -20e-9),
         "i(vsense)": np.full(time.shape, 1.0e-6),
-        "i(vload_sense)": np.full(time.shape, 10e-3),
+        "i(LCOIL)": np.full(time.shape, 10e-3),
     }
 
 
