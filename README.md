@@ -1,0 +1,111 @@
+# frostbuck
+
+frostbuck is a synchronous PWM buck converter macro on SKY130 for the always-on 0.9 V rail of a transceiver's management controller. It runs from 1.62 to 1.98 V, delivers 0 to 20 mA, switches at the 1 MHz system clock, and its controller is meant to draw at most 1.2 uA. Every controller block runs in weak inversion from a 20 nA reference current.
+
+The heart of the controller is a clock-synchronized PWM comparator, after "Design of buck converter circuits operating in weak-inversion region" (section II, Fig. 9). Its first stage is a push-pull OTA and its second stage is class-AB with an adaptive load current. Reset switches driven by the ramp clock put both stages into the not-fired state at the start of every cycle, so only the rising edge has to be fast. A 4-bit successive-approximation search in SystemVerilog trims the ramp's MIM array against VREF and keeps its code through power-down, so a wake-up never runs a search.
+
+```
+ VOS ──► fb_divider ──FB──► fb_preset ──FBA──► fb_ea ──VC──► fb_pwm_core ──CMP──► fb_deadtime ──► fb_driver ──► fb_power_stage ──► LX
+              │                ▲ PWM              ▲            ramp, cap array,        ▲  PWM latch     VDDP         unit array
+              └─► fb_softstart ──SS, VREF─────────┘            comparator              │
+                  (PARK, PRESET, POWER, SSDONE)                                        │
+ CLK ──► fb_clock ──RST (reset pulse)──────────────────────────────┴────────────────────┘
+              └──CKL (logic clock, only while a search is requested or running)
+ IBIAS ──► fb_bias ──► 20 nA unit currents
+ EN, TRIM_START, RESET_N, CKL, CMP, SSDONE ──► fb_trim_logic ──► CODE[3:0], TRIM, HOLD, RUN, TRIM_DONE, PENDING
+```
+
+A cycle starts at the rising clock edge. fb_clock makes a reset pulse of about 20 ns a few nanoseconds later, which discharges the ramp, resets the comparator and sets the PWM latch. The ramp rises at about 1 V/us, and when it crosses VC the comparator fires, the latch resets and the low side turns on after the dead time.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDDA | supply | Controller supply, 1.62 to 1.98 V |
+| VDDP | supply | Drivers and power stage, same rail as VDDA |
+| VSS | supply | Ground |
+| LX | output | Switching node, to the 10 uH coil |
+| VOS | input | Output sense, to the divider |
+| VREF | input | 0.6 V reference |
+| IBIAS | input | 20 nA sourced into the pin; opened in power-down |
+| CLK | input | 1 MHz system clock |
+| EN | input | High to run, low for power-down |
+| TRIM_START | input | Each rising edge while EN is high requests one trim search |
+| RESET_N | input | Low sets the kept trim code to 1000 |
+| TRIM_DONE | output | High once a search has completed |
+
+## Modes
+
+| Mode | Entered by | Behaviour |
+|---|---|---|
+| Power-down | EN low | Bias cut and IBIAS opened, both power FETs off, soft-start and VC discharged, clock gated. The trim code is kept. |
+| Start-up | EN rising, or the end of a search | For 5 us after RUN, VC is parked at a third of VOS and SS follows FB (PARK). Once the comparator has fired, the PWM latch runs with both FETs off, and the amplifier sets VC so that the latch's duty matches VOS over VDDA (PRESET, until about 20 us after RUN). |
+| Soft-start | POWER | Both FETs switch in forced conduction from the first cycle, and SS rises from the output's own level, never more than about 45 mV ahead of FB. |
+| Run | SSDONE (SS above VREF) | Forced continuous conduction at the clock's frequency, slew boost off. |
+| Search | TRIM_START rising with EN high | Served once SSDONE is high. Power FETs off, VC replaced by VREF, 8 of the 13 ramp sources in use, four SAR decisions on a held ramp, then soft-start. |
+
+## Results
+
+Every figure below is a schematic figure: no block is drawn yet, so nothing is extracted. They come from one run of `signoff run signoff/frostbuck.toml` on this revision, the command that CI runs, and the bench and corner are named with each. A run that prints no figure is listed as such, with the reason that benches/settling.py gave. The run ends SIGNOFF OPEN, with every failing row in signoff/pending.
+
+| Row | Limit | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|---|
+| Output at 10 mA | 0.882 to 0.918 V | 0.9005 V | 0.9001 V | 0.8907 V | regulate |
+| Switching frequency at 10 mA | 0.99 to 1.01 MHz | 1.000 MHz | no figure (0.40 % still moving) | no figure (0.43 % still moving) | regulate |
+| Controller current at 10 mA | at most 1.2 uA | 0.924 uA | | | regulate |
+| Divider current (reported) | | 1.074 uA | | | regulate |
+| DC output at 2 mA | 0.882 to 0.918 V | 0.9005 V | 0.9008 V | 0.8893 V | regulate |
+| DC output at 20 mA | 0.882 to 0.918 V | 0.9009 V | 0.8978 V | 0.8898 V | regulate |
+| Efficiency at 20 mA (stretch) | at least 85 % | 90.8 % | | | regulate |
+| Power-down current | at most 200 nA | 71.9 nA | 13.3 nA | 527 nA (unmet) | powerdown |
+| Power stage and driver leakage (reported) | | 34.2 nA | 0.08 nA | 10.8 uA | powerdown |
+| Wake-up time from 0 V, 10 mA | at most 120 us | no figure (0.83 % still moving) | 160.7 us (unmet) | 131.9 us (unmet) | wake |
+| Wake-up overshoot from 0 V, 10 mA | at most 3 % | no figure | 0.35 % | 42 % (unmet) | wake |
+| Wake-up time from 0.6 V, 10 mA | at most 120 us | no figure (0.44 % still moving) | no figure (0.25 % still moving) | 77.5 us | wake |
+| Wake-up overshoot from 0.6 V, 10 mA | at most 3 % | no figure | no figure | 0.75 % | wake |
+| Dip from 0.6 V, 10 mA (reported) | | no figure | no figure | 6.9 % | wake |
+| Wake-up time from 0.9 V, 0 mA | at most 120 us | 53.0 us | 57.0 us | 54.0 us | wake |
+| Wake-up overshoot from 0.9 V, 0 mA | at most 3 % | 2.25 % | 2.63 % | 2.02 % | wake |
+| Dip from 0.9 V, 0 mA | at most 3 % | 0.13 % | 0.13 % | 2.01 % | wake |
+| Output offset, 3 sigma of 40 samples | within 12 mV | -7.1 to 6.9 mV | | | offset |
+| Ramp peak after the search | 0.96 to 1.04 V | 1.0205 V (code 0111) | 1.0007 V (code 0010) | 1.0106 V (code 1111) | trim |
+| Ramp peak before the search (reported) | | 0.998 V | 0.851 V | 1.161 V | trim |
+| Ramp peak drift over five cycles (reported) | | 0.58 mV | 2.48 mV | 4.87 mV | trim |
+| Undershoot, 2 to 12 mA step | at most 50 mV | 18.3 mV | no figure (0.24 % still moving before the step) | 18.0 mV | step |
+| Recovery to 1 % | at most 100 us | 20.2 us | no figure | 22.0 us | step |
+| Logic bench failures, unknowns after reset | 0 | 0, 0 | | | logic |
+
+The wake row at ff_hot from 0 V and the ff_hot power-down current belong to the corners, which are not closed yet. Most of the missing figures come from a slow wander of the output in Run (2 to 4 mV with a period near 30 us), which the 0.2 % rule refuses. The design notes describe both.
+
+The loop model, the trim logic's flow, the drawn core and the planted faults are not built yet. Their rows (loop stability, model agreement, routing and slack) fail, and signoff/pending says so.
+
+## Block currents
+
+Each block's supply current at tt, 1.8 V and 27 C, from its own bench (`signoff sim signoff/frostbuck.toml BENCH --corner tt`), against its share of the 1.2 uA controller budget.
+
+| Block | Bench | Current | Budget |
+|---|---|---|---|
+| fb_ea | amplifier | 105 nA | 100 nA |
+| fb_comparator | comparator | 157 nA | 120 nA |
+| fb_pwm_core (ramp, trim array, comparator) | ramp | 462 nA | 390 nA |
+| fb_clock | clock | 179 nA | 150 nA |
+| fb_bias, fb_softstart, fb_preset, fb_deadtime, trim logic | none of their own | not measured alone | 40, 10, none, 120, 5 nA |
+
+The whole controller draws 0.924 uA at 10 mA (regulate, tt), inside the 1.2 uA limit, although the comparator and the clock are over their budgets.
+
+## Building and checking
+
+The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice, Verilator, Icarus Verilog, Yosys and the SKY130 kit under `$PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends `SIGNOFF OPEN` has every failing item on the list in signoff/pending, and is not a sign-off.
+
+```
+make                                   # d_cosim library of the trim logic, its kit-cell netlist
+make check                             # tests of the project's own measurement code
+signoff run signoff/frostbuck.toml     # every bench at tt, ss_cold and ff_hot, and the limits
+```
+
+While designing, one bench runs at one corner with `signoff sim signoff/frostbuck.toml BENCH --corner tt`. `.ci/run` installs what the project adds (Python packages from requirements.txt and `make`), builds, runs every configuration in signoff/ whole, prints signoff/pending and runs `make check`.
+
+## Documents
+
+- doc/design_notes.md: each design failure met, with its cause and fix.
+- doc/design_review.rst: the faults found in the plan and the first cut, and the run that covers each.

@@ -1,0 +1,73 @@
+# Design notes
+
+Each design failure met so far, with its cause and the fix. Figures name the bench and corner that showed them.
+
+## Whole circuit
+
+**The first cut did not regulate.** The regulate bench at tt ended at 1.26 V. fb_ea's PB node carried about 330 um2 of gate and was still at 1.47 V 11 us after RUN rose, so the amplifier had no bias. The wake bench from 0.6 V ended at 1.77 V, because the comparator could not fire with VC near 0 V, and both benches still printed settling figures measured against that wrong final value. Fixed block by block below, and the settling figures now come from benches/settling.py, which prints none for an output outside 0.882 to 0.918 V or still moving.
+
+**The slew boost had a second DC state.** The boost sinks current from Y, the node between Rz and Cc, to charge Cc without a step across Rz. At DC that current can only come from X through Rz, which holds X low and the boost on until FB is 10 to 20 mV above REF. The offset bench's sweep up from FB below REF stayed in that state in 7 of 40 samples (17.7 mV at 3 sigma), and in the whole circuit the output settled about 15 mV high (regulate, tt). The boost is now cut by SSDONE, so it helps only during soft-start, and in Run the amplifier is linear (offset bench, tt: 8.6 mV at 3 sigma).
+
+**Trapezoidal integration moves the ramp.** With ngspice's default trapezoidal rule and reltol of 1e-3, the ramp sat 82 mV below VSS after each reset at tt, because the sharp RST edge rings through the comparator's input pair, and the ramp bench read a peak of 0.913 V. Gear's method gives 0.991 V at reltol 1e-3, 1.0005 V at 3e-4 and 1.0000 V at 1e-4 (ramp bench, tt, scratch runs). signoff/frostbuck.toml sets Gear at 3e-4 for every simulation. With a d_cosim instance in the circuit ngspice also cuts trtol from 7 to 1, which made the whole-circuit benches about twice as slow again, so xtrtol keeps 7. Over the first 20 us of the regulate bench at tt, that moved the output by less than 1 mV and the controller current by 4 % against trtol 1.
+
+**Holding the low side off until SSDONE failed every kind of wake.** In the first plan the low side waited for SSDONE, so soft-start ran in discontinuous conduction and forced conduction began with VC wherever the light-load loop had left it. From 0 V at 10 mA the output overshot by 16.7 % (wake, tt), because in discontinuous conduction the plant acts as an integrator and the loop overshoots when the soft-start ramp stops. From 0.9 V at 0 mA, minimum pulses lifted the output to 0.925 V and the release of the low side then pulled it down to 0.19 V (R18). From 0.9 V at 10 mA, the regulate bench's own start, the output fell to 0.34 V.
+
+The start-up now runs in three phases, timed from RUN by two unit currents into MIM capacitors in fb_softstart. Through power-down and the first 5 us after RUN (PARK), VC is parked at the divider's middle node, a third of VOS, which is close to where forced conduction holds the output, and the amplifier's first stage is parked where it balances the second stage. Then, once the comparator has fired (READY), both power FETs stay off until about 20 us while the PWM latch runs (PRESET), and the amplifier's FB input is taken from the latch's duty, scaled by 2/3 and filtered by two poles near 80 kHz, so that it sets VC where the duty equals VOS over VDDA (fb_preset). SS follows FB through all of this. When the FETs start (POWER), both run in forced conduction from the first cycle and soft-start continues from the output's own level. From 0.9 V at 0 mA the output then settles in 55 us with 2.8 % overshoot and a dip of 0.15 % (wake, tt).
+
+**The duty loop wound up on its own filter.** In the first version the filter started from 0 V, so for the first microseconds the amplifier saw a large false error and drove VC up, and at 0.6 V and 10 mA the window ended with VC still 0.1 V too high (wake, tt, scratch run). Both filter nodes now wait at FB while PARK is high.
+
+**The slew boost overshot the duty loop.** With the boost on in the window it latched, VC ran past its target, and at 0.9 V and 10 mA the output rose to 1.3 V when the FETs started (regulate, tt, scratch run). The boost is cut in the window, and SSDONE, which enables the boost and the trim logic, waits for POWER, because SS sits at FB before it and would otherwise pass the detector's threshold at once.
+
+**Releasing VC threw it off by 0.1 to 0.2 V.** While VC is held from outside, the amplifier's Miller loop is open and X drifts, so VC jumped by the difference between X and its balance point when it was let go. A step of SS from 0 V to FB at the same moment pulled X down by 0.3 V through the input device's channel charge. SS now follows FB from power-down on, and X is held at the gate voltage of a copy of the second-stage device that carries 60 nA: the 30 nA load and about as much again that the comparator's reset pumps into VC through TARGET in every cycle (XMcs carried 50 to 86 nA against 34 nA of load in Run, scratch run at tt). A copy at a sixth of the width sat 140 mV lower, because narrow devices fall into another model bin.
+
+**After a search the comparator fires at once.** In the regulate bench, as after a trim search, EN has stayed high, so READY came 0.3 us after RUN, before the amplifier had its bias, and the first version of the preset window started with the amplifier far from balance. The parking phase is now timed from RUN, not from READY.
+
+**Soft-start ran ahead of the loop.** Even in forced conduction, SS rose at 15 mV/us while VC could rise at only 4 mV/us on the 20 nA second-stage load, and the output overshot by 9 % when SS passed VREF (wake from 0.6 V, tt, scratch run). The second stage now carries 30 nA, and until SSDONE a clamp steers the soft-start current away from SS once SS leads FB by about 45 mV, so the loop never lags far behind.
+
+**Open: the empty start is slow.** From 0 V at 10 mA, the minimum on-time of the comparator and the reset pulse (about 15 % duty) lifts the output to about 0.35 V as soon as the FETs start, ahead of SS, and the loop then waits for SS to catch up. After that, soft-start is held to what VC can follow, since the clamp lets SS lead FB by only so much (wake, tt).
+
+**Whole-circuit runs depend on the time step.** The wake bench at 0 mA from 0.9 V ended with the output wandering by about 2.5 mV with a period near 35 us, which the 0.2 % rule refuses. The same deck with a longer stop time and another save list followed the same waveform for the first 30 us, then settled cleanly at 0.901 V with no wander at all (scratch run at tt). Small differences in where the switching edges fall excite the loop's lightly damped mode near 30 kHz, so a figure near the 0.2 % rule can change with details of the run that do not touch the circuit. The loop model is to give the damping of that mode.
+
+**Halving the amplifier's tail current worsened the charged starts.** A 25 nA tail, tried for phase margin and current, raised the overshoot at 0 mA from 0.9 V to 7 % and at 10 mA from 0.9 V to 10 % (scratch runs at tt), against 2.2 % and 4.9 % with 50 nA. The cause was not traced, and the tail stays at 50 nA.
+
+## fb_ea
+
+**PB's gate area was mostly the boost's limit mirrors.** Twelve 2 x 8 um limit devices sit in triode at zero drain voltage and carry about 5 fF/um2, about 0.9 pF of PB's 1.45 pF, which gave a time constant of 4.3 us that no kick alone could cure. Every PMOS mirror is now built from one 1 x 4 um unit at 5 nA and the limits are single short devices, so PB carries about 80 um2. A kick on RUN rising brings PB down, and a one-unit timer into 9 fF ends it. The tail settles 3.6 us after RUN at tt, 3.8 us at ss_cold and 3.2 us at ff_hot (amplifier bench).
+
+**The first kick left a gate floating in power-down.** An inverter powered from RUN left the kick's gate at 0.59 V while RUN was low, and power-down current rose to 58 nA. The kick is now a static NOR of the timer node and RUNB.
+
+**A lower second-stage current moved the zero.** Cutting the load from 30 to 20 nA for the current budget moved the zero from 13 to 18.5 kHz, because Rz also cancels 1/gm of the common-source device. Rz went from 4.1 to 4.8 Mohm, which put the zero back at 13.1 kHz (amplifier, tt).
+
+**The bleed lost to the sensor's leakage at ff_hot.** With the bleed at l = 4 um, 5.4 nA of bleed met 5.5 nA of sensor leakage at ff_hot, the boost turned half on and FB moved by 15 mV. The bleed is now l = 2 um.
+
+## fb_comparator
+
+**The first stage waited for a ramp-side current.** After RST the first stage stayed held until a copy of the ramp-side current had discharged a node, and that current is only a keep-alive while the ramp is above VC. With VC at 0 V it never fired. The loads are now shorted together during RST, so each cycle starts balanced whatever the inputs, and the bench fires with VC at 0 V (delay_vc0_ns) and at 1.0 V (delay_vc1_ns).
+
+**A large pair on a tail-tied well starved.** The pair was grown to 60 um2 for matching, and with its well on the tail the 40 nA tail could not follow the ramp. The wells are now on VDDA.
+
+**Current-sink loads collapsed the target side.** Sink loads, tried against mirror offset, let the target-side node fall to 0 V while the ramp is below VC, and it then recovered over microseconds at 10 mV of overdrive, which breaks the held decision of a search. Dropped, as were lead capacitors driven from the ramp, which fired early on the search's plain ramps.
+
+**Output reset fights and a deadlock.** The output reset fought the second-stage pull-down at every reset. The pull-down is now opened by RST and the output reset waits until x is high. That first deadlocked against the decision latch, which the inverted RST now opens.
+
+**Leakage of a short low-threshold device.** The lvt second-stage device at l = 0.5 um leaked 35 nA at ff_hot, which fired the held-low case and added 35 nA in power-down. It is now l = 1 um (2.8 nA).
+
+**Narrow devices match worse than their area.** The kit scales nfet_01v8 mismatch up by 1.85 at w = 0.42 um and l = 1 um, so the input offset comes out at 19.5 mV sigma (40 samples of a scratch DC trip run at tt), dominated by the 10.5 mV of each load diode, against the 2 mV that the trim budget wants. Not repaired (see signoff/pending, trim_mismatch).
+
+## fb_ramp
+
+**The plain diode is far too slow.** With 14 devices of 40 um2 the gate node has a time constant of 5.5 us at tt and the diode alone took 71 us to settle. No timed pull-down lands within 2 to 3 mV, so the start-up is a closed loop: a unity-gain buffer drives the gate from IB during a window after EN, first with the diode on IB alone, then with the diode's gate on the shared node.
+
+**Buffer loops rang.** A source follower and then an OTA driving the gate node inside the diode loop rang or limit-cycled, because the node has a 2 pF pole and the 40 um2 reference diode's drain is pulled hard whenever the gate moves fast. The buffer now stays outside the loop in the first phase, and the loop closes only in the second phase from a small error, with 0.1 pF of damping on IB.
+
+**Buffer offset and its turn-off landed on the gate.** The buffer's offset and the fall of its tail coupled onto the gate node at the join. The second phase is offset-free, and the buffer is cut from both nodes before its tail turns off. About -1.5 mV remains at the join and decays with the diode's time constant (settle_drift_mv, ramp bench).
+
+**The timer kicked the gate late.** The timer's PMOS entered triode as its capacitor finished charging and moved the gate by about 1.7 mV, 8 us after EN at ss_cold. The timer now completes at once when it trips, and its gate is cut from the shared node first.
+
+**Unit drains swung negative at start-up.** While the gate is pulled down, the forming channels draw charge from the drains, which reached -4 V without a cascode and -1.6 V at ff_hot with one. A clamp on each drain node now stops them near -0.45 V.
+
+**The peak bent near 1 V.** Without a cascode, the steering node changed from held to tracking the ramp near 1 V. The cascode, whose gate is on the shared node, holds the unit drains still, so the dump goes straight to VSS.
+
+**Floating middle plates drifted.** The middle nodes of the series plates sat below VSS, their junctions clamped the start of each ramp, and the peak drifted by about 1.6 mV per cycle. They are now reset on every RST.
+
+**Shared plate nodes made bit 0 weak.** With one set of nodes per bit, the 1 fF wire load of each node made bit 0 about 10 % weak. Every unit now has its own nodes and switches, at the cost of about 12 fC per cycle on RST.
