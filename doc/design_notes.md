@@ -8,7 +8,7 @@ Each design failure met so far, with its cause and the fix. Figures name the ben
 
 **The slew boost had a second DC state.** The boost sinks current from Y, the node between Rz and Cc, to charge Cc without a step across Rz. At DC that current can only come from X through Rz, which holds X low and the boost on until FB is 10 to 20 mV above REF. The offset bench's sweep up from FB below REF stayed in that state in 7 of 40 samples (17.7 mV at 3 sigma), and in the whole circuit the output settled about 15 mV high (regulate, tt). The boost is now cut by SSDONE, so it helps only during soft-start, and in Run the amplifier is linear (offset bench, tt: 8.6 mV at 3 sigma).
 
-**Trapezoidal integration moves the ramp.** With ngspice's default trapezoidal rule and reltol of 1e-3, the ramp sat 82 mV below VSS after each reset at tt, because the sharp RST edge rings through the comparator's input pair, and the ramp bench read a peak of 0.913 V. Gear's method gives 0.991 V at reltol 1e-3, 1.0005 V at 3e-4 and 1.0000 V at 1e-4 (ramp bench, tt, scratch runs). signoff/frostbuck.toml sets Gear at 3e-4 for every simulation. With a d_cosim instance in the circuit ngspice also cuts trtol from 7 to 1, which made the whole-circuit benches about twice as slow again, so xtrtol keeps 7. Over the first 20 us of the regulate bench at tt, that moved the output by less than 1 mV and the controller current by 4 % against trtol 1.
+**Trapezoidal integration moves the ramp.** With ngspice's default trapezoidal rule and reltol of 1e-3, the ramp sat 82 mV below VSS after each reset at tt, because the sharp RST edge rings through the comparator's input pair, and the ramp bench read a peak of 0.913 V. Gear's method gives 0.991 V at reltol 1e-3, 1.0005 V at 3e-4 and 1.0000 V at 1e-4 (ramp bench, tt, scratch runs). signoff/frostbuck.toml sets Gear at 3e-4 for every simulation. With a d_cosim instance in the circuit ngspice also cuts trtol from 7 to 1, which makes the whole-circuit benches about twice as slow, so xtrtol keeps 7 for now (see below).
 
 **Holding the low side off until SSDONE failed every kind of wake.** In the first plan the low side waited for SSDONE, so soft-start ran in discontinuous conduction and forced conduction began with VC wherever the light-load loop had left it. From 0 V at 10 mA the output overshot by 16.7 % (wake, tt), because in discontinuous conduction the plant acts as an integrator and the loop overshoots when the soft-start ramp stops. From 0.9 V at 0 mA, minimum pulses lifted the output to 0.925 V and the release of the low side then pulled it down to 0.19 V (R18). From 0.9 V at 10 mA, the regulate bench's own start, the output fell to 0.34 V.
 
@@ -24,9 +24,9 @@ The start-up now runs in three phases, timed from RUN by two unit currents into 
 
 **Soft-start ran ahead of the loop.** Even in forced conduction, SS rose at 15 mV/us while VC could rise at only 4 mV/us on the 20 nA second-stage load, and the output overshot by 9 % when SS passed VREF (wake from 0.6 V, tt, scratch run). The second stage now carries 30 nA, and until SSDONE a clamp steers the soft-start current away from SS once SS leads FB by about 45 mV, so the loop never lags far behind.
 
-**Open: the empty start is slow.** From 0 V at 10 mA, the minimum on-time of the comparator and the reset pulse (about 15 % duty) lifts the output to about 0.35 V as soon as the FETs start, ahead of SS, and the loop then waits for SS to catch up. After that, soft-start is held to what VC can follow, since the clamp lets SS lead FB by only so much (wake, tt).
+**Open: the empty start is slow.** From 0 V at 10 mA, the minimum on-time of the comparator and the reset pulse (about 15 % duty) lifts the output to about 0.35 V as soon as the FETs start, ahead of SS, and the loop then waits for SS to catch up. After that, soft-start is held to what VC can follow, since the clamp lets SS lead FB by only so much (wake, tt). A wider clamp was tried in scratch runs at tt with trtol at 1. At 16:1 (about 100 mV) the empty start overshot by 6.1 % and had not settled by 160 us, and at 8:1 (about 75 mV) it came within 2 % at 121 us but was still moving at 160 us, while the starts from 0.6 and 0.9 V hardly changed. The clamp stays at 4:1 until the loop model shows how to shape the whole start.
 
-**Whole-circuit runs depend on the time step.** The wake bench at 0 mA from 0.9 V ended with the output wandering by about 2.5 mV with a period near 35 us, which the 0.2 % rule refuses. The same deck with a longer stop time and another save list followed the same waveform for the first 30 us, then settled cleanly at 0.901 V with no wander at all (scratch run at tt). Small differences in where the switching edges fall excite the loop's lightly damped mode near 30 kHz, so a figure near the 0.2 % rule can change with details of the run that do not touch the circuit. The loop model is to give the damping of that mode.
+**A loose time step made the output wander.** For a while xtrtol held trtol at 7 in the whole-circuit benches to save run time, which looked harmless over the first 20 us of the regulate bench. Over a whole wake run, though, the output wandered by 2 to 4 mV with a period near 30 us, and the 0.2 % rule refused most settling figures (wake from 0 and 0.6 V at tt, regulate at 10 mA at ss_cold and ff_hot, step at ss_cold). The same deck from 0.6 V at tt settles cleanly to 0.9008 V with trtol at 1 (settle_us 81.5) and still wanders with trtol at 3, so the wander comes from the integration and not from the loop. A whole run of signoff/frostbuck.toml with trtol at 1 had not finished after 61 minutes, when it was stopped with the step, trim and charged wake runs still going, against the 35 minutes that the run-time budget allows, so CI keeps trtol at 7 until the benches are made shorter, and signoff/pending lists the withheld figures. That run printed 135.5 us from 0 V and 81.5 us from 0.6 V at tt, 159.8 us and 90.3 us at ss_cold, and no figure from 0 V at ff_hot, where the output still wanders by about 5 mV (regulate at 10 and 20 mA as well).
 
 **Halving the amplifier's tail current worsened the charged starts.** A 25 nA tail, tried for phase margin and current, raised the overshoot at 0 mA from 0.9 V to 7 % and at 10 mA from 0.9 V to 10 % (scratch runs at tt), against 2.2 % and 4.9 % with 50 nA. The cause was not traced, and the tail stays at 50 nA.
 
