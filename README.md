@@ -75,7 +75,16 @@ Every figure below is a schematic figure: no block is drawn yet, so nothing is e
 | Recovery to 1 % | at most 100 us | 20.2 us | no figure | 22.0 us | step |
 | Logic bench failures, unknowns after reset | 0 | 0, 0 | | | logic |
 
-The wake row at ff_hot from 0 V and the ff_hot power-down current belong to the corners, which are not closed yet. Most of the missing figures come from a slow wander of the output in Run (2 to 4 mV with a period near 30 us), which the 0.2 % rule refuses. The design notes describe both.
+The wake row at ff_hot from 0 V and the ff_hot power-down current belong to the corners, which are not closed yet. Most of the missing figures come from a wander of the output in Run (2 to 4 mV with a period near 30 us), which the 0.2 % rule refuses. It comes from the integration, not the loop: to keep CI near its budget, the whole-circuit benches run with ngspice's trtol at 7, and with trtol at 1 the same decks settle cleanly. A run of signoff/frostbuck.toml with trtol at 1 (stopped after 61 minutes, before its step, trim and charged wake runs had finished) printed these wake figures:
+
+| Wake at 10 mA | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| from 0 V, time | 135.5 us (unmet) | 159.8 us (unmet) | no figure (0.85 % still moving) |
+| from 0 V, overshoot | 0.74 % | 0.22 % | no figure |
+| from 0.6 V, time | 81.5 us | 90.3 us | 75.7 us |
+| from 0.6 V, overshoot | 0.93 % | 0.08 % | 1.03 % |
+
+In that run the controller drew 0.937 uA at 10 mA and tt, and switched at 1.000 MHz at tt and ss_cold. At ff_hot the output still wandered by about 5 mV, so no figure was printed at 10 and 20 mA there.
 
 The loop model, the trim logic's flow, the drawn core and the planted faults are not built yet. Their rows (loop stability, model agreement, routing and slack) fail, and signoff/pending says so.
 
@@ -103,7 +112,7 @@ make check                             # tests of the project's own measurement 
 signoff run signoff/frostbuck.toml     # every bench at tt, ss_cold and ff_hot, and the limits
 ```
 
-While designing, one bench runs at one corner with `signoff sim signoff/frostbuck.toml BENCH --corner tt`. `.ci/run` installs what the project adds (Python packages from requirements.txt and `make`), builds, runs every configuration in signoff/ whole, prints signoff/pending and runs `make check`.
+While designing, one bench runs at one corner with `signoff sim signoff/frostbuck.toml BENCH --corner tt`. `.ci/run` installs what the project adds (Python packages from requirements.txt and `make`), builds, runs every configuration in signoff/ whole, prints signoff/pending and runs `make check`. On a fresh clone with an empty HOME it took 41 minutes on 8 cores, against the 35 that the run-time budget allows, and ended SIGNOFF OPEN with 26 tests passed.
 
 ## Documents
 
