@@ -36,6 +36,26 @@ $(CELL_NETLIST): $(GATE_NETLIST) scripts/netlist_to_spice.py
 	python3 scripts/netlist_to_spice.py $< --cells $(CELL_SPICE) --power VDDA --ground VSS \
 		--ports $(CELL_PORTS) --output $@
 
+# block benches at the crossings of the ranges, outside CI (make -j4 crossings)
+CROSSING_BENCHES := amplifier comparator ramp clock
+CROSSING_CORNERS := ss_cold_high ff_hot_low ss_passives_low ff_passives_high
+CROSSINGS := $(BUILD)/crossings
+CROSSING_LOGS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),$(CROSSINGS)/$(bench).$(corner).log))
+
+.PHONY: crossings
+
+crossings: $(CROSSING_LOGS)
+	python3 scripts/crossings_table.py $(CROSSINGS) --benches $(CROSSING_BENCHES) \
+		--corners $(CROSSING_CORNERS) --output doc/crossings_table.md
+
+# A bench that fails still leaves its log, which the table reports.
+$(CROSSINGS)/%.log: benches/crossings.toml
+	mkdir -p $(CROSSINGS)
+	bench=$(word 1,$(subst ., ,$*)); corner=$(word 2,$(subst ., ,$*)); \
+	signoff sim benches/crossings.toml $$bench --corner $$corner -j 1 \
+		--out $(BUILD)/signoff/crossings_$*  > $@.part 2>&1; \
+	echo "exit status $$?" >> $@.part; mv $@.part $@
+
 # tests of the project's own measurement code
 .PHONY: check clean
 

@@ -154,9 +154,10 @@ so under the key named here.
      - A preset window after RUN. Both FETs stay off while the PWM latch
        runs, and the amplifier regulates the latch's filtered duty against
        SS, which follows FB, so VC lands where the duty matches the output.
-       Both FETs then start together in forced conduction. At tt the dip is
-       below 0.2 %, but the output wanders by 0.23 % after settling, so no
-       figure is printed yet.
+       Both FETs then start together in forced conduction. The dip is below
+       0.02 % at tt and ss_cold (CI run of 9ef21f7); at ff_hot the output
+       still moves at the end of the run, so no figure is printed (pending:
+       wake_charged_dip).
      - wake bench at vout0 = 0.9 V, 0 mA (wake_charged_time,
        wake_charged_overshoot, wake_charged_dip)
    * - R19
@@ -178,9 +179,10 @@ so under the key named here.
        which puts many parts above 1.04 V after trim.
      - Breaks ramp_trimmed under mismatch
      - The ramp units are 40 um2. The comparator's input offset is still
-       19.5 mV sigma against the 2 mV that the budget allows, and the trim
-       bench has no mismatch samples yet.
-     - pending: trim_mismatch
+       19.5 mV sigma against the 2 mV that the budget allows.
+     - trim_core bench under 20 mismatch samples at tt (trim_mismatch), and
+       at every corner without mismatch (ramp_trimmed_core); pending:
+       trim_mismatch
    * - R22
      - A linear 4-bit array cannot keep every step at 2.5 % over plus or minus
        20 %, and the held ramp's droop and the overrun before the reset were

@@ -46,47 +46,40 @@ A cycle starts at the rising clock edge. fb_clock makes a reset pulse of about 2
 
 ## Results
 
-Every figure below is a schematic figure: no block is drawn yet, so nothing is extracted. They come from one run of `signoff run signoff/frostbuck.toml` on this revision, the command that CI runs, and the bench and corner are named with each. A run that prints no figure is listed as such, with the reason that benches/settling.py gave. The run ends SIGNOFF OPEN, with every failing row in signoff/pending.
+Every figure below is a schematic figure: no block is drawn yet, so nothing is extracted. They come from one run of `signoff run signoff/frostbuck.toml`, the command that CI runs, on a fresh clone of the commit that set trtol to 1 and sized the wake runs (9ef21f7), and the bench and corner are named with each. A run that prints no figure is listed as such, with the reason that benches/settling.py gave. That run ended SIGNOFF FAIL, because the three charged wake rows, met in the run before, gave no figure at ff_hot and were not yet on the pending list. signoff/pending now lists them.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| Output at 10 mA | 0.882 to 0.918 V | 0.9005 V | 0.9001 V | 0.8907 V | regulate |
-| Switching frequency at 10 mA | 0.99 to 1.01 MHz | 1.000 MHz | no figure (0.40 % still moving) | no figure (0.43 % still moving) | regulate |
-| Controller current at 10 mA | at most 1.2 uA | 0.924 uA | | | regulate |
+| Output at 10 mA | 0.882 to 0.918 V | 0.9009 V | 0.9009 V | 0.8872 V (no other figure, 0.47 % still moving) | regulate |
+| Switching frequency at 10 mA | 0.99 to 1.01 MHz | 1.000 MHz | 1.000 MHz | no figure | regulate |
+| Controller current at 10 mA | at most 1.2 uA | 0.937 uA | | | regulate |
 | Divider current (reported) | | 1.074 uA | | | regulate |
-| DC output at 2 mA | 0.882 to 0.918 V | 0.9005 V | 0.9008 V | 0.8893 V | regulate |
-| DC output at 20 mA | 0.882 to 0.918 V | 0.9009 V | 0.8978 V | 0.8898 V | regulate |
-| Efficiency at 20 mA (stretch) | at least 85 % | 90.8 % | | | regulate |
+| DC output at 2 mA | 0.882 to 0.918 V | 0.9009 V | 0.9009 V | 0.8894 V | regulate |
+| DC output at 20 mA | 0.882 to 0.918 V | 0.9009 V | 0.9006 V | 0.8891 V (0.61 % still moving) | regulate |
+| Efficiency at 20 mA (stretch) | at least 85 % | 90.4 % | | | regulate |
 | Power-down current | at most 200 nA | 71.9 nA | 13.3 nA | 527 nA (unmet) | powerdown |
 | Power stage and driver leakage (reported) | | 34.2 nA | 0.08 nA | 10.8 uA | powerdown |
-| Wake-up time from 0 V, 10 mA | at most 120 us | no figure (0.83 % still moving) | 160.7 us (unmet) | 131.9 us (unmet) | wake |
-| Wake-up overshoot from 0 V, 10 mA | at most 3 % | no figure | 0.35 % | 42 % (unmet) | wake |
-| Wake-up time from 0.6 V, 10 mA | at most 120 us | no figure (0.44 % still moving) | no figure (0.25 % still moving) | 77.5 us | wake |
-| Wake-up overshoot from 0.6 V, 10 mA | at most 3 % | no figure | no figure | 0.75 % | wake |
-| Dip from 0.6 V, 10 mA (reported) | | no figure | no figure | 6.9 % | wake |
-| Wake-up time from 0.9 V, 0 mA | at most 120 us | 53.0 us | 57.0 us | 54.0 us | wake |
-| Wake-up overshoot from 0.9 V, 0 mA | at most 3 % | 2.25 % | 2.63 % | 2.02 % | wake |
-| Dip from 0.9 V, 0 mA | at most 3 % | 0.13 % | 0.13 % | 2.01 % | wake |
+| Wake-up time from 0 V, 10 mA | at most 120 us | 135.5 us (unmet) | 159.8 us (unmet) | no figure (0.85 % still moving) | wake |
+| Wake-up overshoot from 0 V, 10 mA | at most 3 % | 0.74 % | 0.22 % | no figure | wake |
+| Wake-up time from 0.6 V, 10 mA | at most 120 us | 81.5 us | 89.9 us | no figure (0.27 % still moving) | wake |
+| Wake-up overshoot from 0.6 V, 10 mA | at most 3 % | 0.92 % | 0.13 % | no figure | wake |
+| Dip from 0.6 V, 10 mA (reported) | | 6.7 % | 7.4 % | no figure | wake |
+| Wake-up time from 0.9 V, 0 mA | at most 120 us | 53.1 us | 57.2 us | no figure (0.47 % still moving) | wake |
+| Wake-up overshoot from 0.9 V, 0 mA | at most 3 % | 2.29 % | 2.70 % | no figure | wake |
+| Dip from 0.9 V, 0 mA | at most 3 % | 0.001 % | 0.014 % | no figure | wake |
 | Output offset, 3 sigma of 40 samples | within 12 mV | -7.1 to 6.9 mV | | | offset |
-| Ramp peak after the search | 0.96 to 1.04 V | 1.0205 V (code 0111) | 1.0007 V (code 0010) | 1.0106 V (code 1111) | trim |
-| Ramp peak before the search (reported) | | 0.998 V | 0.851 V | 1.161 V | trim |
-| Ramp peak drift over five cycles (reported) | | 0.58 mV | 2.48 mV | 4.87 mV | trim |
-| Undershoot, 2 to 12 mA step | at most 50 mV | 18.3 mV | no figure (0.24 % still moving before the step) | 18.0 mV | step |
-| Recovery to 1 % | at most 100 us | 20.2 us | no figure | 22.0 us | step |
+| Ramp peak after the search | 0.96 to 1.04 V | 0.9980 V (code 1000) | 1.0005 V (code 0010) | 1.0154 V (code 1111) | trim |
+| Ramp peak before the search (reported) | | 0.999 V | 0.851 V | 1.161 V | trim |
+| Ramp peak drift over five cycles (reported) | | 0.23 mV | 0.72 mV | 0.36 mV | trim |
+| Undershoot, 2 to 12 mA step | at most 50 mV | 19.0 mV | 19.2 mV | no figure (0.42 % still moving) | step |
+| Recovery to 1 % | at most 100 us | 17.2 us | 16.1 us | no figure | step |
 | Logic bench failures, unknowns after reset | 0 | 0, 0 | | | logic |
 
-The wake row at ff_hot from 0 V and the ff_hot power-down current belong to the corners, which are not closed yet. Most of the missing figures come from a wander of the output in Run (2 to 4 mV with a period near 30 us), which the 0.2 % rule refuses. It comes from the integration, not the loop: to keep CI near its budget, the whole-circuit benches run with ngspice's trtol at 7, and with trtol at 1 the same decks settle cleanly. A run of signoff/frostbuck.toml with trtol at 1 (stopped after 61 minutes, before its step, trim and charged wake runs had finished) printed these wake figures:
+The trim search also runs on the core alone (fb_pwm_core with fb_bias, fb_clock and the logic), on the trim_core bench, which that run did not have yet. `signoff sim signoff/frostbuck.toml trim_core` printed 0.9977 V at code 1000 at tt, 1.0004 V at code 0010 at ss_cold and 1.0147 V at code 1111 at ff_hot (ramp_trimmed_core, met), and over 20 mismatch samples at tt 0.957 to 1.101 V, with 3 samples outside 0.96 to 1.04 V (trim_mismatch, unmet).
 
-| Wake at 10 mA | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| from 0 V, time | 135.5 us (unmet) | 159.8 us (unmet) | no figure (0.85 % still moving) |
-| from 0 V, overshoot | 0.74 % | 0.22 % | no figure |
-| from 0.6 V, time | 81.5 us | 90.3 us | 75.7 us |
-| from 0.6 V, overshoot | 0.93 % | 0.08 % | 1.03 % |
+At tt the output settles in every whole-circuit bench, and each row measured on transistors has its figure there. The empty start is too slow at tt and ss_cold, and at ff_hot the output still moves by 0.3 to 0.9 % at the end of every run, so the settling rule prints no figure there. Both come from the loop. An averaged loop run at tt (fb_ea and fb_divider on transistors, the modulator and the filter as equations) crosses over at 25 kHz with 39 degrees of phase margin, and the output rings near 30 kHz after every start. The whole-circuit benches run at ngspice's trtol of 1, because at trtol 7 the integration error kept that ring going by 2 to 4 mV even at tt. doc/design_notes.md has the compensations tried so far and why they were not kept.
 
-In that run the controller drew 0.937 uA at 10 mA and tt, and switched at 1.000 MHz at tt and ss_cold. At ff_hot the output still wandered by about 5 mV, so no figure was printed at 10 and 20 mA there.
-
-The loop model, the trim logic's flow, the drawn core and the planted faults are not built yet. Their rows (loop stability, model agreement, routing and slack) fail, and signoff/pending says so.
+The loop model, the trim logic's flow, the drawn core and three of the four planted faults are not built yet. Their rows (loop stability, model agreement, routing and slack) fail, and signoff/pending says so.
 
 ## Block currents
 
@@ -100,7 +93,7 @@ Each block's supply current at tt, 1.8 V and 27 C, from its own bench (`signoff 
 | fb_clock | clock | 179 nA | 150 nA |
 | fb_bias, fb_softstart, fb_preset, fb_deadtime, trim logic | none of their own | not measured alone | 40, 10, none, 120, 5 nA |
 
-The whole controller draws 0.924 uA at 10 mA (regulate, tt), inside the 1.2 uA limit, although the comparator and the clock are over their budgets.
+The whole controller draws 0.937 uA at 10 mA (regulate, tt, in the run named under Results), inside the 1.2 uA limit, although the comparator and the clock are over their budgets.
 
 ## Building and checking
 
@@ -112,7 +105,7 @@ make check                             # tests of the project's own measurement 
 signoff run signoff/frostbuck.toml     # every bench at tt, ss_cold and ff_hot, and the limits
 ```
 
-While designing, one bench runs at one corner with `signoff sim signoff/frostbuck.toml BENCH --corner tt`. `.ci/run` installs what the project adds (Python packages from requirements.txt and `make`), builds, runs every configuration in signoff/ whole, prints signoff/pending and runs `make check`. On a fresh clone with an empty HOME it took 41 minutes on 8 cores, against the 35 that the run-time budget allows, and ended SIGNOFF OPEN with 26 tests passed.
+While designing, one bench runs at one corner with `signoff sim signoff/frostbuck.toml BENCH --corner tt`. `.ci/run` installs what the project adds (Python packages from requirements.txt and `make`), builds, runs every configuration in signoff/ whole, prints signoff/pending and runs `make check`. On a fresh clone of 9ef21f7 with an empty HOME it took 75 minutes on 8 cores, while other simulations shared the machine, against the 35 that the run-time budget allows, and ended SIGNOFF FAIL (see Results) with 26 tests passed.
 
 ## Documents
 

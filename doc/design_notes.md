@@ -8,7 +8,7 @@ Each design failure met so far, with its cause and the fix. Figures name the ben
 
 **The slew boost had a second DC state.** The boost sinks current from Y, the node between Rz and Cc, to charge Cc without a step across Rz. At DC that current can only come from X through Rz, which holds X low and the boost on until FB is 10 to 20 mV above REF. The offset bench's sweep up from FB below REF stayed in that state in 7 of 40 samples (17.7 mV at 3 sigma), and in the whole circuit the output settled about 15 mV high (regulate, tt). The boost is now cut by SSDONE, so it helps only during soft-start, and in Run the amplifier is linear (offset bench, tt: 8.6 mV at 3 sigma).
 
-**Trapezoidal integration moves the ramp.** With ngspice's default trapezoidal rule and reltol of 1e-3, the ramp sat 82 mV below VSS after each reset at tt, because the sharp RST edge rings through the comparator's input pair, and the ramp bench read a peak of 0.913 V. Gear's method gives 0.991 V at reltol 1e-3, 1.0005 V at 3e-4 and 1.0000 V at 1e-4 (ramp bench, tt, scratch runs). signoff/frostbuck.toml sets Gear at 3e-4 for every simulation. With a d_cosim instance in the circuit ngspice also cuts trtol from 7 to 1, which makes the whole-circuit benches about twice as slow, so xtrtol keeps 7 for now (see below).
+**Trapezoidal integration moves the ramp.** With ngspice's default trapezoidal rule and reltol of 1e-3, the ramp sat 82 mV below VSS after each reset at tt, because the sharp RST edge rings through the comparator's input pair, and the ramp bench read a peak of 0.913 V. Gear's method gives 0.991 V at reltol 1e-3, 1.0005 V at 3e-4 and 1.0000 V at 1e-4 (ramp bench, tt, scratch runs). signoff/frostbuck.toml sets Gear at 3e-4 for every simulation. With a d_cosim instance in the circuit ngspice also cuts trtol from 7 to 1, which makes the whole-circuit benches about 1.7 times as slow (see below).
 
 **Holding the low side off until SSDONE failed every kind of wake.** In the first plan the low side waited for SSDONE, so soft-start ran in discontinuous conduction and forced conduction began with VC wherever the light-load loop had left it. From 0 V at 10 mA the output overshot by 16.7 % (wake, tt), because in discontinuous conduction the plant acts as an integrator and the loop overshoots when the soft-start ramp stops. From 0.9 V at 0 mA, minimum pulses lifted the output to 0.925 V and the release of the low side then pulled it down to 0.19 V (R18). From 0.9 V at 10 mA, the regulate bench's own start, the output fell to 0.34 V.
 
@@ -26,7 +26,9 @@ The start-up now runs in three phases, timed from RUN by two unit currents into 
 
 **Open: the empty start is slow.** From 0 V at 10 mA, the minimum on-time of the comparator and the reset pulse (about 15 % duty) lifts the output to about 0.35 V as soon as the FETs start, ahead of SS, and the loop then waits for SS to catch up. After that, soft-start is held to what VC can follow, since the clamp lets SS lead FB by only so much (wake, tt). A wider clamp was tried in scratch runs at tt with trtol at 1. At 16:1 (about 100 mV) the empty start overshot by 6.1 % and had not settled by 160 us, and at 8:1 (about 75 mV) it came within 2 % at 121 us but was still moving at 160 us, while the starts from 0.6 and 0.9 V hardly changed. The clamp stays at 4:1 until the loop model shows how to shape the whole start.
 
-**A loose time step made the output wander.** For a while xtrtol held trtol at 7 in the whole-circuit benches to save run time, which looked harmless over the first 20 us of the regulate bench. Over a whole wake run, though, the output wandered by 2 to 4 mV with a period near 30 us, and the 0.2 % rule refused most settling figures (wake from 0 and 0.6 V at tt, regulate at 10 mA at ss_cold and ff_hot, step at ss_cold). The same deck from 0.6 V at tt settles cleanly to 0.9008 V with trtol at 1 (settle_us 81.5) and still wanders with trtol at 3, so the wander comes from the integration and not from the loop. A whole run of signoff/frostbuck.toml with trtol at 1 had not finished after 61 minutes, when it was stopped with the step, trim and charged wake runs still going, against the 35 minutes that the run-time budget allows, so CI keeps trtol at 7 until the benches are made shorter, and signoff/pending lists the withheld figures. That run printed 135.5 us from 0 V and 81.5 us from 0.6 V at tt, 159.8 us and 90.3 us at ss_cold, and no figure from 0 V at ff_hot, where the output still wanders by about 5 mV (regulate at 10 and 20 mA as well).
+**A loose time step made the output wander.** For a while xtrtol held trtol at 7 in the whole-circuit benches to save run time, which looked harmless over the first 20 us of the regulate bench. Over a whole wake run, though, the output wandered by 2 to 4 mV with a period near 30 us, and the 0.2 % rule refused most settling figures (wake from 0 and 0.6 V at tt, regulate at 10 mA at ss_cold and ff_hot, step at ss_cold). The same deck from 0.6 V at tt settles to 0.9008 V with trtol at 1 (settle_us 81.5) and still wanders with trtol at 3. The benches now run at trtol 1, which ngspice itself chooses when a d_cosim instance is present, and the wake bench sizes each run to its start (150 us from 0.9 V, 160 us from 0.6 V, 200 us from 0 V) to win back part of the 1.7 times longer run (wake from 0.6 V at tt over 130 us: 532 s at trtol 1, 443 s at trtol 2, 321 s at trtol 7, scratch runs with six at once).
+
+**The loop rings because its phase margin is low.** The wander above has the period of a ring, and the ring is the loop's. An averaged loop at tt (fb_ea and fb_divider as transistors, the modulator as VIN over a 1.0 V ramp, the coil with its 2.09 ohm, the 4.7 uF capacitor and 90 ohm of load, a small-signal injection at FB, scratch AC run) crosses over at 25 kHz with 39 degrees of phase margin, before the modulator's delay, against the 50 to 70 degrees of the plan. The amplifier's mid-band gain, gm1 times Rz, is about twice the plan's, so the crossover sits above the filter's 23 kHz resonance with little lead left. In the same run, 7/8 of Rz with 7.5 pF of Cc gives 57 degrees at 21 kHz at tt, and 62 to 76 degrees at the ss_cold and ff_hot supplies and ramp peaks (1.62 V with 0.85 V, 1.98 V with 1.16 V). In the whole circuit (scratch runs at tt, trtol 7) that compensation rings less after a start from 0.6 V (80 us, 0.4 % overshoot, settled) and from 0 V (141 us, 0.6 %), but the charged start from 0.9 V at 0 mA overshoots by 4.9 % and the regulate bench's start by 7.9 %, against 2.2 % and 5 % now. Other mixes of Rz and Cc did the same (2.8 to 5.2 % from 0.9 V at 0 mA), and so did a second tail unit switched in during the preset window. Two mechanisms were found, neither cured yet. The preset loop settles more slowly with a larger Cc, so FB's handover from the filtered duty to the divider steps the amplifier's input by up to 36 mV, and Rz passes that step to VC at once. And while SS sits near VREF, the soft-start device shares the reference side of the pair, so the amplifier's balance point moves by up to nUT ln 2 as SS rises past VREF. Cutting the soft-start device out of the pair at SSDONE made that step sudden and the charged overshoot rose to 4.0 %, and pulling SS to VDDA at SSDONE kicked the first stage through the device's gate and gave 6.4 %. Driving the reference device's gate from SS or VREF through switches, in place of the parallel soft-start device, moved the amplifier's balance point instead, so the preset window ended with the filtered duty 75 mV above VREF and the charged start overshot by 8.6 %. The compensation stays as it is until the loop model and the start-up are reworked together, and signoff/pending says so (loop_stability).
 
 **Halving the amplifier's tail current worsened the charged starts.** A 25 nA tail, tried for phase margin and current, raised the overshoot at 0 mA from 0.9 V to 7 % and at 10 mA from 0.9 V to 10 % (scratch runs at tt), against 2.2 % and 4.9 % with 50 nA. The cause was not traced, and the tail stays at 50 nA.
 
@@ -71,3 +73,9 @@ The start-up now runs in three phases, timed from RUN by two unit currents into 
 **Floating middle plates drifted.** The middle nodes of the series plates sat below VSS, their junctions clamped the start of each ramp, and the peak drifted by about 1.6 mV per cycle. They are now reset on every RST.
 
 **Shared plate nodes made bit 0 weak.** With one set of nodes per bit, the 1 fF wire load of each node made bit 0 about 10 % weak. Every unit now has its own nodes and switches, at the cost of about 12 fC per cycle on RST.
+
+## Trim under mismatch
+
+**The comparator's offset moves the trimmed peak out of range.** The trim_core bench runs the search on fb_pwm_core with fb_bias, fb_clock and the logic, in about a minute a sample against ten for the whole circuit, and agrees with the trim bench at tt to 0.4 mV (0.9977 V against 0.9980 V, both at code 1000). Over 20 mismatch samples at tt, 3 ended outside 0.96 to 1.04 V (0.957 to 1.101 V, signoff sim of trim_core). In the sample at 1.101 V the comparator had not fired by the sample point with the held ramp 46 mV above VREF, so the search kept code 1000 and dropped every later bit. In the sample at 0.957 V it tripped 14 to 26 mV below VREF. In that sample the 8 of 13 ratio of the held ramp was only 0.16 % off (scratch run). The comparator's matching is the repair (see fb_comparator).
+
+**The bias mirrors spread the untrimmed peak twice as far as planned.** The untrimmed peak spread over those samples with a sigma of 6 % (0.923 to 1.109 V). It follows fb_bias's IB_RAMP output, which has a sigma of 7.5 % over 10 samples of a scratch DC run of fb_bias alone, with 1 x 4 um output mirrors, and the peak's residual spread after that is 1.65 %. The trim array's range assumes about 3 %, so a 3-sigma bias sample at a capacitance corner can run past its ends. Not repaired yet.
