@@ -1,11 +1,18 @@
 frostbuck powerdown bench
 .include $ROOT/ip/frostbuck.spice
-.include $ROOT/ip/fb_trim_logic.spice
+
+* trim logic in kit cells
+* The synthesized netlist stands in for the d_cosim model, which draws no supply current.
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $ROOT/ip/fb_trim_logic_cells.spice
 
 * a few switching cycles, then EN low from 3 us
+* RESET_N is low at the operating point, so every flip-flop starts from its clear and none
+* is left metastable, and the kept code is 1000 through power-down. Unlike the d_cosim model
+* the cells give RUN high at the operating point, so the converter switches from the start.
 VEN en_source 0 PWL(0 {vdd} 3u {vdd} 3.002u 0)
 VTRIM_START trim_start_source 0 0
-VRESET reset_source 0 {vdd}
+VRESET reset_source 0 PWL(0 0 100n 0 102n {vdd})
 VLOAD load_level 0 0
 .param coil_start=0 vout_start=0.9
 .include $ROOT/benches/fixture.inc

@@ -68,9 +68,10 @@ so under the key named here.
      - d_cosim draws no supply current, so the trim logic's leakage is missing
        from the power-down figure.
      - Hides part of the powerdown row
-     - The powerdown bench is to use the synthesized netlist in kit cells. The
-       netlist is built by make, but the bench does not use it yet.
-     - pending: powerdown_logic_cells
+     - The powerdown bench uses the synthesized netlist in kit cells
+       (ip/fb_trim_logic_cells.spice, written by make) with the kit's cell
+       SPICE in place of d_cosim.
+     - powerdown bench (powerdown)
    * - R8
      - IBIAS tied to VSS in power-down still sinks the bench's 20 nA, and the
        logic needed about 20 flip-flops.
@@ -104,10 +105,10 @@ so under the key named here.
        (about 330 um2) was still at 1.47 V 11 us after RUN rose, and the
        ramp's gate node needed about 100 us.
      - Breaks function, wakeup_time and every whole-circuit row
-     - See the design notes of fb_ea and fb_ramp: a start-up pull-down that
-       ends by itself, and less gate area where matching allows.
-     - amplifier bench (startup_us, startup_late_us); ramp bench (startup_us);
-       wake bench (bias_error_mv)
+     - See the design notes of fb_ea, fb_ramp and fb_bias: a start-up pull
+       that ends by itself, and less gate area where matching allows.
+     - bias bench (bias_start); amplifier bench (startup_us,
+       startup_late_us); ramp bench (startup_us); wake bench (bias_error_mv)
    * - R13
      - Wake and step figures were printed for an output that never regulated
        (settling measured against a final value of 1.77 V).
@@ -135,9 +136,12 @@ so under the key named here.
      - The comparator drew 202 nA against 120 nA, and fb_clock 182 nA against
        150 nA, leaving about 13 % of margin on iq.
      - Degrades the iq margin
-     - Not repaired yet. The redesigned comparator draws 157 nA and fb_clock
-       179 nA at tt. The README keeps a table of each block's current from
-       its own bench.
+     - Not repaired yet. The comparator draws 157 nA and fb_clock 179 nA at
+       tt. A comparator with a single-mirror first stage drew 119 nA, and a
+       clock with clocked inverters 128 nA, but the first gave up the
+       push-pull first stage and the second moved the ramp's peak by up to
+       9 mV from cycle to cycle, so neither was kept (design notes). The
+       README keeps a table of each block's current from its own bench.
      - regulate bench (iq); comparator and clock benches (idd_na); pending:
        comparator_current, clock_current
    * - R17
@@ -178,8 +182,9 @@ so under the key named here.
      - The 8 of 13 source ratio and the comparator offset are not trimmed out,
        which puts many parts above 1.04 V after trim.
      - Breaks ramp_trimmed under mismatch
-     - The ramp units are 40 um2. The comparator's input offset is still
-       19.5 mV sigma against the 2 mV that the budget allows.
+     - The ramp units are 40 um2, and fb_bias's outputs now spread by about
+       2 % sigma. The comparator's input offset is still about 16 to 19.5 mV
+       sigma against the 2 mV that the budget allows.
      - trim_core bench under 20 mismatch samples at tt (trim_mismatch), and
        at every corner without mismatch (ramp_trimmed_core); pending:
        trim_mismatch

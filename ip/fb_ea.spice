@@ -93,7 +93,12 @@ XCc4 Y VC sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
 * 10 to 20 mV above REF. XMnboff therefore cuts the boost once soft-start is done, so in Run the
 * amplifier is linear and has no such second state, and XMnboff2 cuts it in the preset window,
 * where its latching would overshoot the duty loop.
-XMsense NB X D D sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ wide and short for a low trip point
+* The sensor leaks about 5 nA out of D at ff and 70 C even with X above D, which put 10 mV
+* of offset on FB, so XMsensesw also opens its drain once soft-start is done.
+XMsense NS X D D sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ wide and short for a low trip point
+XMsensesw NB SSDONEB NS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ a few kohm in soft-start, leakage only after
+XMsdp SSDONEB SSDONE VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ SSDONE inverter, moves once a wake
+XMsdn SSDONEB SSDONE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as above
 XMnb NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMnboff NB SSDONE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ far stronger than XMnb
 XMnboff2 NB PRESET VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as XMnboff
@@ -134,6 +139,8 @@ C23 XR VSS 1f
 C24 XRS VSS 1f
 C7 NB VSS 1f
 C8 PBB VSS 1f
+C25 NS VSS 1f
+C26 SSDONEB VSS 1f
 C9 LT VSS 1f
 C10 NY VSS 1f
 C11 LV VSS 1f

@@ -93,7 +93,7 @@ XMSD5 VSS FIVEON FIVE VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=
 XMRST RAMP RST VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ empties 0.25 pF in a few ns of the 20 ns pulse
 
 * fixed capacitor
-XC0 RAMP VSS sky130_fd_pr__cap_mim_m3_1 w=7.2 l=7.2 $ sets the peak near 1.0 V at code 1000
+XC0 RAMP VSS sky130_fd_pr__cap_mim_m3_1 w=6.89 l=6.89 $ sets the untrimmed peak near 1.0 V at code 1000 at tt
 
 * trim array
 * Each unit is two plates in series, smaller than the smallest single plate, with

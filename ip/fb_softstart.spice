@@ -81,7 +81,11 @@ XMHOLD FB POWERB SS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=
 * crossbar current, and the weak PMOS lowers the threshold. SS already sits at FB in the
 * preset window, so SSDONE waits for POWER as well, which keeps the amplifier's slew boost
 * and the trim logic's requests waiting through the window.
-XMT1P DONEB SS VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak pull-up lowers the threshold
+* SS sits at FB, mid-swing, through power-down and a search, so the pull-up is cut while RUN
+* is low. RUNB, not POWERB, gates it, so DONEB is high well before POWER rises and SSDONE
+* cannot glitch at that edge.
+XMT1H T1TOP RUNB VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ header, small beside the l=20 pull-up
+XMT1P DONEB SS T1TOP VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak pull-up lowers the threshold
 XMT1N DONEB SS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long to limit crossbar current
 XMT2P T2MID DONEB VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=2 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ NOR with POWERB sharpens the slow edge
 XMT3P SSDONE POWERB T2MID VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=2 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ two-high stack, twice as wide
@@ -108,4 +112,5 @@ CWP1MID P1MID VSS 1f
 CWPOWERB POWERB VSS 1f
 CWQ1MID Q1MID VSS 1f
 CWT2MID T2MID VSS 1f
+CWT1TOP T1TOP VSS 1f
 .ends fb_softstart

@@ -26,9 +26,13 @@ The start-up now runs in three phases, timed from RUN by two unit currents into 
 
 **Open: the empty start is slow.** From 0 V at 10 mA, the minimum on-time of the comparator and the reset pulse (about 15 % duty) lifts the output to about 0.35 V as soon as the FETs start, ahead of SS, and the loop then waits for SS to catch up. After that, soft-start is held to what VC can follow, since the clamp lets SS lead FB by only so much (wake, tt). A wider clamp was tried in scratch runs at tt with trtol at 1. At 16:1 (about 100 mV) the empty start overshot by 6.1 % and had not settled by 160 us, and at 8:1 (about 75 mV) it came within 2 % at 121 us but was still moving at 160 us, while the starts from 0.6 and 0.9 V hardly changed. The clamp stays at 4:1 until the loop model shows how to shape the whole start.
 
+Two more attempts at the empty start were made in scratch trees at tt with trtol at 1. These trees also carried a comparator that was being redesigned at the time (see fb_comparator), so their figures are indications only. Earlier start-up timers, with the first timer on a whole unit and a 0.25 pF second plate, brought POWER 4.7 us earlier (23.1 us after EN) and the empty start within 2 % at 129.5 us, but the charged start from 0.9 V at 0 mA then overshot by 3.85 % against 2.86 % with the timers as they are, so they were not kept. A feedforward into Cc (below) brought the empty start to 109 to 114 us and overshot. The empty start at 10 mA stays unmet at tt (wakeup_time in signoff/pending).
+
+**Feedforward into Cc sped up the empty start but overshot.** VC must rise at about 12 mV/us while the output follows soft-start, and the pair gives only about 27 nA, 5.5 mV/us on Cc, at the 45 mV that the soft-start clamp allows. A copy of the clamp's steering pair, fed from PB and switched on from POWER to SSDONE, charged Cc as the slew boost does, in proportion to the soft-start current, and a device on REF took its current away below REF. With 60 nA and the REF device winning about 50 mV below REF, the empty start came within 2 % at 114 us but overshot by 8.2 %, and the start from 0.6 V by 6.4 %. With 40 nA and the REF device winning about 120 mV below REF, the empty start took 109 us with 2.5 % overshoot and the start from 0.6 V 80 us with 2.9 %. In both, FB ran ahead of SS by up to 25 mV, because the steering pair gives the most current when SS lags FB, which is where the feedforward should give the least. The charge put into Cc during the ramp also carries the coil's resistive drop at about 100 mA of charging current, which the amplifier must take back once SS stops. SS itself rose at only 8 to 10 mV/us, not 15, because the amplifier's soft-start device adds about 0.3 pF to the 0.66 pF plate. The feedforward is not in the design.
+
 **A loose time step made the output wander.** For a while xtrtol held trtol at 7 in the whole-circuit benches to save run time, which looked harmless over the first 20 us of the regulate bench. Over a whole wake run, though, the output wandered by 2 to 4 mV with a period near 30 us, and the 0.2 % rule refused most settling figures (wake from 0 and 0.6 V at tt, regulate at 10 mA at ss_cold and ff_hot, step at ss_cold). The same deck from 0.6 V at tt settles to 0.9008 V with trtol at 1 (settle_us 81.5) and still wanders with trtol at 3. The benches now run at trtol 1, which ngspice itself chooses when a d_cosim instance is present, and the wake bench sizes each run to its start (150 us from 0.9 V, 160 us from 0.6 V, 200 us from 0 V) to win back part of the 1.7 times longer run (wake from 0.6 V at tt over 130 us: 532 s at trtol 1, 443 s at trtol 2, 321 s at trtol 7, scratch runs with six at once).
 
-**The loop rings because its phase margin is low.** The wander above has the period of a ring, and the ring is the loop's. An averaged loop at tt (fb_ea and fb_divider as transistors, the modulator as VIN over a 1.0 V ramp, the coil with its 2.09 ohm, the 4.7 uF capacitor and 90 ohm of load, a small-signal injection at FB, scratch AC run) crosses over at 25 kHz with 39 degrees of phase margin, before the modulator's delay, against the 50 to 70 degrees of the plan. The amplifier's mid-band gain, gm1 times Rz, is about twice the plan's, so the crossover sits above the filter's 23 kHz resonance with little lead left. In the same run, 7/8 of Rz with 7.5 pF of Cc gives 57 degrees at 21 kHz at tt, and 62 to 76 degrees at the ss_cold and ff_hot supplies and ramp peaks (1.62 V with 0.85 V, 1.98 V with 1.16 V). In the whole circuit (scratch runs at tt, trtol 7) that compensation rings less after a start from 0.6 V (80 us, 0.4 % overshoot, settled) and from 0 V (141 us, 0.6 %), but the charged start from 0.9 V at 0 mA overshoots by 4.9 % and the regulate bench's start by 7.9 %, against 2.2 % and 5 % now. Other mixes of Rz and Cc did the same (2.8 to 5.2 % from 0.9 V at 0 mA), and so did a second tail unit switched in during the preset window. Two mechanisms were found, neither cured yet. The preset loop settles more slowly with a larger Cc, so FB's handover from the filtered duty to the divider steps the amplifier's input by up to 36 mV, and Rz passes that step to VC at once. And while SS sits near VREF, the soft-start device shares the reference side of the pair, so the amplifier's balance point moves by up to nUT ln 2 as SS rises past VREF. Cutting the soft-start device out of the pair at SSDONE made that step sudden and the charged overshoot rose to 4.0 %, and pulling SS to VDDA at SSDONE kicked the first stage through the device's gate and gave 6.4 %. Driving the reference device's gate from SS or VREF through switches, in place of the parallel soft-start device, moved the amplifier's balance point instead, so the preset window ended with the filtered duty 75 mV above VREF and the charged start overshot by 8.6 %. The compensation stays as it is until the loop model and the start-up are reworked together, and signoff/pending says so (loop_stability).
+**The loop rings because its phase margin is low.** The wander above has the period of a ring, and the ring is the loop's. An averaged loop at tt (fb_ea and fb_divider as transistors, the modulator as VIN over a 1.0 V ramp, the coil with its 2.09 ohm, the 4.7 uF capacitor and 90 ohm of load, a small-signal injection at FB, scratch AC run) crosses over at 25 kHz with 39 degrees of phase margin, before the modulator's delay, against the 50 to 70 degrees of the plan. The amplifier's mid-band gain, gm1 times Rz, is about twice the plan's, so the crossover sits above the filter's 23 kHz resonance with little lead left. In the same run, 7/8 of Rz with 7.5 pF of Cc gives 57 degrees at 21 kHz at tt, and 62 to 76 degrees at the ss_cold and ff_hot supplies and ramp peaks (1.62 V with 0.85 V, 1.98 V with 1.16 V). In the whole circuit (scratch runs at tt, trtol 7) that compensation rings less after a start from 0.6 V (80 us, 0.4 % overshoot, settled) and from 0 V (141 us, 0.6 %), but the charged start from 0.9 V at 0 mA overshoots by 4.9 % and the regulate bench's start by 7.9 %, against 2.2 % and 5 % now. Other mixes of Rz and Cc did the same (2.8 to 5.2 % from 0.9 V at 0 mA), and so did a second tail unit switched in during the preset window. Two mechanisms were found, neither cured yet. The preset loop settles more slowly with a larger Cc, so FB's handover from the filtered duty to the divider steps the amplifier's input by up to 36 mV, and Rz passes that step to VC at once. And while SS sits near VREF, the soft-start device shares the reference side of the pair, so the amplifier's balance point moves by up to nUT ln 2 as SS rises past VREF. Cutting the soft-start device out of the pair at SSDONE made that step sudden and the charged overshoot rose to 4.0 %, and pulling SS to VDDA at SSDONE kicked the first stage through the device's gate and gave 6.4 %. Driving the reference device's gate from SS or VREF through switches, in place of the parallel soft-start device, moved the amplifier's balance point instead, so the preset window ended with the filtered duty 75 mV above VREF and the charged start overshot by 8.6 %. The compensation stays as it is until the loop model and the start-up are reworked together, and signoff/pending says so (loop_stability). A later averaged run with the signoff kit models and the core's own load on VC, the 1 pF plate on TARGET behind its switch, gives 57 degrees at 23 kHz at tt, 61 degrees at 24 kHz at ss_cold and 50 degrees at 22 kHz at ff_hot, so that earlier run had left out the pole that lowers the crossover. The output's failure to settle at ff_hot came from the boost sensor's leakage instead (see fb_ea).
 
 **Halving the amplifier's tail current worsened the charged starts.** A 25 nA tail, tried for phase margin and current, raised the overshoot at 0 mA from 0.9 V to 7 % and at 10 mA from 0.9 V to 10 % (scratch runs at tt), against 2.2 % and 4.9 % with 50 nA. The cause was not traced, and the tail stays at 50 nA.
 
@@ -40,7 +44,17 @@ The start-up now runs in three phases, timed from RUN by two unit currents into 
 
 **A lower second-stage current moved the zero.** Cutting the load from 30 to 20 nA for the current budget moved the zero from 13 to 18.5 kHz, because Rz also cancels 1/gm of the common-source device. Rz went from 4.1 to 4.8 Mohm, which put the zero back at 13.1 kHz (amplifier, tt).
 
+**The boost sensor leaked into the first stage at ff_hot.** The regulate, wake and step benches printed no figure at ff_hot in the CI run of 9ef21f7, because the output still moved by 0.3 to 0.9 % at the end. An averaged loop of fb_ea and fb_divider on transistors (scratch AC run at ff_hot) showed why. The sensor XMsense, a short low-threshold PMOS whose source is D, carried 4.8 nA out of D with X 70 mV above D, so the first stage ran 10 mV off balance and the output settled near 0.885 V in the AC run. In the transient this leakage follows X and D, and the output crept for tens of microseconds. XMsensesw now opens the sensor's drain once SSDONE is high. In the same AC run the output then sits at 0.9009 V, and the regulate bench at ff_hot prints 0.9016 V at 10 mA, 0.9019 V at 2 mA and 0.8992 V at 20 mA (signoff sim at ff_hot).
+
 **The bleed lost to the sensor's leakage at ff_hot.** With the bleed at l = 4 um, 5.4 nA of bleed met 5.5 nA of sensor leakage at ff_hot, the boost turned half on and FB moved by 15 mV. The bleed is now l = 2 um.
+
+## fb_bias
+
+**Small mirrors spread the unit currents.** With 1 x 4 um output devices the five outputs had sigmas of 5.4 to 7.4 % over 20 mismatch samples at tt (bias bench), against the 3 % that the ramp's trim range assumes. Every output is now a 1 x 20 um device, long enough to sit in moderate inversion, and the reference diode is four such units, two in series and two in parallel, so it keeps the unit's W/L with four times its area. The sigmas are now 1.7 to 2.6 % (IB_RAMP 2.0 %, bias bench, 20 samples at tt).
+
+**More gate area made the start slow.** Without help, the 20 nA reference brought the larger diode node up in about 26 us. A one-shot now pulls DIODE up from EN rising and stops itself once a copy of the mirror has emptied a 9 fF plate, which happens as DIODE nears its level. A first version with a 1 uA pull overshot to seven times the final current and took 9 us to settle. With a long, weak pull the outputs are within 2 % 4.2, 4.9 and 5.6 us after EN at tt, ss_cold and ff_hot (bias bench), and the pull draws nothing after its window or in power-down.
+
+**The bench's reference is 21.2 nA.** The 1 Gohm in parallel with the 20 nA source adds about 1.2 nA. The old short mirrors read 3 to 4.5 % above that, the new ones 0.1 to 1 %, so the ramp's unit current fell by 3 % and its untrimmed peak with it.
 
 ## fb_comparator
 
@@ -55,6 +69,8 @@ The start-up now runs in three phases, timed from RUN by two unit currents into 
 **Leakage of a short low-threshold device.** The lvt second-stage device at l = 0.5 um leaked 35 nA at ff_hot, which fired the held-low case and added 35 nA in power-down. It is now l = 1 um (2.8 nA).
 
 **Narrow devices match worse than their area.** The kit scales nfet_01v8 mismatch up by 1.85 at w = 0.42 um and l = 1 um, so the input offset comes out at 19.5 mV sigma (40 samples of a scratch DC trip run at tt), dominated by the 10.5 mV of each load diode, against the 2 mV that the trim budget wants. Not repaired (see signoff/pending, trim_mismatch).
+
+**A single-mirror first stage matched well but was not push-pull.** Switching on the mismatch of one device group at a time (30 samples of a slow-ramp trip run at tt, 16.4 mV sigma in all) gave 11.0 and 10.0 mV for the two load diodes, 5.5 mV for the stacked copy of the ramp side, 5.3 mV for the pull-down, 4.9 mV for the pull-up mirror's input, 2.7 mV for the pull-up and 1.8 mV for the input pair. Enlarging those devices in place put 100 to 200 fF on the first stage's nodes, the copies lagged, and the comparator no longer fired at 1 V/us. A first stage that compares both sides through one NMOS mirror on one node, with a replica-biased floor under that node, reached 3.6 mV of offset sigma and 119 nA (comparator bench, tt), and all 20 mismatch samples of the trim_core bench landed within 0.966 to 1.005 V. It drops the push-pull first stage of the comparator that sets this design apart, though, so it was not kept, and the comparator's current and offset stay open (comparator_current, trim_mismatch).
 
 ## fb_ramp
 
@@ -72,10 +88,22 @@ The start-up now runs in three phases, timed from RUN by two unit currents into 
 
 **Floating middle plates drifted.** The middle nodes of the series plates sat below VSS, their junctions clamped the start of each ramp, and the peak drifted by about 1.6 mV per cycle. They are now reset on every RST.
 
+**The untrimmed peak fell with the bias.** fb_bias's longer mirrors hand out 3 % less current than the old ones (see fb_bias), and the untrimmed peak at code 1000 fell from 0.993 to 0.958 V (ramp bench, tt). The fixed plate is now 6.89 um square instead of 7.2 um, which brings it back to 0.996 V (ramp bench, tt, scratch tree). The trimmed peak does not depend on it, since the search trips on VREF with 8 of 13 units, but the codes used at the corners stay centred in the array.
+
 **Shared plate nodes made bit 0 weak.** With one set of nodes per bit, the 1 fF wire load of each node made bit 0 about 10 % weak. Every unit now has its own nodes and switches, at the cost of about 12 fC per cycle on RST.
+
+## fb_clock and the logic's drivers
+
+**Short PMOS devices leaked at ff_hot.** Off at ff and 70 C, pfet_01v8 at l = 0.15 um leaks about 30 nA per um of width, and some 50 times less at l = 0.18 um. fb_clock, fb_deadtime and the output drivers of the d_cosim wrapper used 0.15 um PMOS devices, which with fb_softstart's detector (below) gave 527 nA in power-down at ff_hot (CI run of 9ef21f7). Every PMOS in those blocks is now at least 0.18 um long, which costs about 6 % of drive.
+
+**A leaner clock moved the ramp's peak.** A version of fb_clock whose slow delay nodes feed clocked inverters, so that no crossbar current flows on the slow edges, drew 128 nA against 179 nA (clock bench, tt). With it, though, the ramp's peak moved by up to 9 mV from one cycle to the next (ramp bench, tt, peaks of five cycles 0.988 to 0.997 V, against 0.995 to 0.996 V with the kept clock), which the trim search would read as noise on its decisions. It was not kept, and the clock's current stays over its budget (clock_current).
+
+## fb_softstart
+
+**The done detector conducted in power-down.** SS follows FB through power-down and a search, so the detector's first inverter sat mid-swing and drew 166 nA at ff_hot. A header on RUNB now cuts its pull-up while RUN is low. POWERB would also cut it, but DONEB could then still be low when POWER rises and glitch SSDONE. The powerdown bench with the trim logic as kit cells reads 16.0 nA at ff_hot (scratch tree with the kept clock), against 200 nA.
 
 ## Trim under mismatch
 
 **The comparator's offset moves the trimmed peak out of range.** The trim_core bench runs the search on fb_pwm_core with fb_bias, fb_clock and the logic, in about a minute a sample against ten for the whole circuit, and agrees with the trim bench at tt to 0.4 mV (0.9977 V against 0.9980 V, both at code 1000). Over 20 mismatch samples at tt, 3 ended outside 0.96 to 1.04 V (0.957 to 1.101 V, signoff sim of trim_core). In the sample at 1.101 V the comparator had not fired by the sample point with the held ramp 46 mV above VREF, so the search kept code 1000 and dropped every later bit. In the sample at 0.957 V it tripped 14 to 26 mV below VREF. In that sample the 8 of 13 ratio of the held ramp was only 0.16 % off (scratch run). The comparator's matching is the repair (see fb_comparator).
 
-**The bias mirrors spread the untrimmed peak twice as far as planned.** The untrimmed peak spread over those samples with a sigma of 6 % (0.923 to 1.109 V). It follows fb_bias's IB_RAMP output, which has a sigma of 7.5 % over 10 samples of a scratch DC run of fb_bias alone, with 1 x 4 um output mirrors, and the peak's residual spread after that is 1.65 %. The trim array's range assumes about 3 %, so a 3-sigma bias sample at a capacitance corner can run past its ends. Not repaired yet.
+**The bias mirrors spread the untrimmed peak twice as far as planned.** The untrimmed peak spread over those samples with a sigma of 6 % (0.923 to 1.109 V). It follows fb_bias's IB_RAMP output, which has a sigma of 7.5 % over 10 samples of a scratch DC run of fb_bias alone, with 1 x 4 um output mirrors, and the peak's residual spread after that is 1.65 %. The trim array's range assumes about 3 %, so a 3-sigma bias sample at a capacitance corner could run past its ends. fb_bias's outputs now spread by about 2 % (see fb_bias).
