@@ -34,6 +34,8 @@ Two more attempts at the empty start were made in scratch trees at tt with trtol
 
 **The loop rings because its phase margin is low.** The wander above has the period of a ring, and the ring is the loop's. An averaged loop at tt (fb_ea and fb_divider as transistors, the modulator as VIN over a 1.0 V ramp, the coil with its 2.09 ohm, the 4.7 uF capacitor and 90 ohm of load, a small-signal injection at FB, scratch AC run) crosses over at 25 kHz with 39 degrees of phase margin, before the modulator's delay, against the 50 to 70 degrees of the plan. The amplifier's mid-band gain, gm1 times Rz, is about twice the plan's, so the crossover sits above the filter's 23 kHz resonance with little lead left. In the same run, 7/8 of Rz with 7.5 pF of Cc gives 57 degrees at 21 kHz at tt, and 62 to 76 degrees at the ss_cold and ff_hot supplies and ramp peaks (1.62 V with 0.85 V, 1.98 V with 1.16 V). In the whole circuit (scratch runs at tt, trtol 7) that compensation rings less after a start from 0.6 V (80 us, 0.4 % overshoot, settled) and from 0 V (141 us, 0.6 %), but the charged start from 0.9 V at 0 mA overshoots by 4.9 % and the regulate bench's start by 7.9 %, against 2.2 % and 5 % now. Other mixes of Rz and Cc did the same (2.8 to 5.2 % from 0.9 V at 0 mA), and so did a second tail unit switched in during the preset window. Two mechanisms were found, neither cured yet. The preset loop settles more slowly with a larger Cc, so FB's handover from the filtered duty to the divider steps the amplifier's input by up to 36 mV, and Rz passes that step to VC at once. And while SS sits near VREF, the soft-start device shares the reference side of the pair, so the amplifier's balance point moves by up to nUT ln 2 as SS rises past VREF. Cutting the soft-start device out of the pair at SSDONE made that step sudden and the charged overshoot rose to 4.0 %, and pulling SS to VDDA at SSDONE kicked the first stage through the device's gate and gave 6.4 %. Driving the reference device's gate from SS or VREF through switches, in place of the parallel soft-start device, moved the amplifier's balance point instead, so the preset window ended with the filtered duty 75 mV above VREF and the charged start overshot by 8.6 %. The compensation stays as it is until the loop model and the start-up are reworked together, and signoff/pending says so (loop_stability). A later averaged run with the signoff kit models and the core's own load on VC, the 1 pF plate on TARGET behind its switch, gives 57 degrees at 23 kHz at tt, 61 degrees at 24 kHz at ss_cold and 50 degrees at 22 kHz at ff_hot, so that earlier run had left out the pole that lowers the crossover. The output's failure to settle at ff_hot came from the boost sensor's leakage instead (see fb_ea).
 
+**Open: the output wanders at ff_hot.** In the CI run of 0072ec7 the output at ff_hot, once settled, wandered by 3 to 5 mV with a period of 20 to 30 us in the regulate bench (1.33 % over the last 20 us at 10 mA), the step bench and the charged start, so those runs printed no settling figure. The averaged loop gives 50 degrees of phase margin at ff_hot, which would damp a ring within a few periods, so the wander is sustained by something else, perhaps a limit cycle in the modulator or a numerical effect like the one trtol 1 cured at tt. In the same run the empty start at ff_hot rose to about 1.27 V between 70 and 135 us after EN before it came back. Neither is traced yet (signoff/pending, ff_hot_wander and wakeup_overshoot).
+
 **Halving the amplifier's tail current worsened the charged starts.** A 25 nA tail, tried for phase margin and current, raised the overshoot at 0 mA from 0.9 V to 7 % and at 10 mA from 0.9 V to 10 % (scratch runs at tt), against 2.2 % and 4.9 % with 50 nA. The cause was not traced, and the tail stays at 50 nA.
 
 ## fb_ea
@@ -44,7 +46,7 @@ Two more attempts at the empty start were made in scratch trees at tt with trtol
 
 **A lower second-stage current moved the zero.** Cutting the load from 30 to 20 nA for the current budget moved the zero from 13 to 18.5 kHz, because Rz also cancels 1/gm of the common-source device. Rz went from 4.1 to 4.8 Mohm, which put the zero back at 13.1 kHz (amplifier, tt).
 
-**The boost sensor leaked into the first stage at ff_hot.** The regulate, wake and step benches printed no figure at ff_hot in the CI run of 9ef21f7, because the output still moved by 0.3 to 0.9 % at the end. An averaged loop of fb_ea and fb_divider on transistors (scratch AC run at ff_hot) showed why. The sensor XMsense, a short low-threshold PMOS whose source is D, carried 4.8 nA out of D with X 70 mV above D, so the first stage ran 10 mV off balance and the output settled near 0.885 V in the AC run. In the transient this leakage follows X and D, and the output crept for tens of microseconds. XMsensesw now opens the sensor's drain once SSDONE is high. In the same AC run the output then sits at 0.9009 V, and the regulate bench at ff_hot prints 0.9016 V at 10 mA, 0.9019 V at 2 mA and 0.8992 V at 20 mA (signoff sim at ff_hot).
+**The boost sensor leaked into the first stage at ff_hot.** The regulate, wake and step benches printed no figure at ff_hot in the CI run of 9ef21f7, because the output still moved by 0.3 to 0.9 % at the end. An averaged loop of fb_ea and fb_divider on transistors (scratch AC run at ff_hot) showed why. The sensor XMsense, a short low-threshold PMOS whose source is D, carried 4.8 nA out of D with X 70 mV above D, so the first stage ran 10 mV off balance and the output settled near 0.885 V in the AC run. In the transient this leakage follows X and D, and the output crept for tens of microseconds. XMsensesw now opens the sensor's drain once SSDONE is high. In the same AC run the output then sits at 0.9009 V. In a scratch tree with an earlier fb_bias the regulate bench at ff_hot then printed settled figures at all three loads (0.9016, 0.9019 and 0.8992 V) and the step bench 18.5 mV and 20.1 us, but in the CI run of 0072ec7 the output at ff_hot still wandered (see the whole-circuit notes).
 
 **The bleed lost to the sensor's leakage at ff_hot.** With the bleed at l = 4 um, 5.4 nA of bleed met 5.5 nA of sensor leakage at ff_hot, the boost turned half on and FB moved by 15 mV. The bleed is now l = 2 um.
 
