@@ -46,54 +46,57 @@ A cycle starts at the rising clock edge. fb_clock makes a reset pulse of about 2
 
 ## Results
 
-Every figure below is a schematic figure: no block is drawn yet, so nothing is extracted. They come from one run of `signoff run signoff/frostbuck.toml`, the command that CI runs, on a fresh clone of the commit that set trtol to 1 and sized the wake runs (9ef21f7), and the bench and corner are named with each. A run that prints no figure is listed as such, with the reason that benches/settling.py gave. That run ended SIGNOFF FAIL, because the three charged wake rows, met in the run before, gave no figure at ff_hot and were not yet on the pending list. signoff/pending now lists them.
+Every figure below is a schematic figure: no block is drawn yet, so nothing is extracted. They come from one run of `signoff run signoff/frostbuck.toml`, the command that CI runs, on a fresh clone of 4c1c44a (the circuits of 0072ec7, with the pending list from that commit's own CI run, which gave the same figures), and the bench and corner are named with each. A run that prints no figure is listed as such, with the reason that benches/settling.py gave. That run ended SIGNOFF OPEN: every row that fails is on the list in signoff/pending.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| Output at 10 mA | 0.882 to 0.918 V | 0.9009 V | 0.9009 V | 0.8872 V (no other figure, 0.47 % still moving) | regulate |
-| Switching frequency at 10 mA | 0.99 to 1.01 MHz | 1.000 MHz | 1.000 MHz | no figure | regulate |
-| Controller current at 10 mA | at most 1.2 uA | 0.937 uA | | | regulate |
+| Output at 10 mA | 0.882 to 0.918 V | 0.9010 V | 0.9009 V | 0.9022 V (no other figure, 1.33 % still moving) | regulate |
+| Switching frequency at 10 mA | 0.99 to 1.01 MHz | 1.000 MHz | 1.000 MHz | no figure (unmet) | regulate |
+| Controller current at 10 mA | at most 1.2 uA | 0.784 uA | | | regulate |
 | Divider current (reported) | | 1.074 uA | | | regulate |
-| DC output at 2 mA | 0.882 to 0.918 V | 0.9009 V | 0.9009 V | 0.8894 V | regulate |
-| DC output at 20 mA | 0.882 to 0.918 V | 0.9009 V | 0.9006 V | 0.8891 V (0.61 % still moving) | regulate |
-| Efficiency at 20 mA (stretch) | at least 85 % | 90.4 % | | | regulate |
-| Power-down current | at most 200 nA | 71.9 nA | 13.3 nA | 527 nA (unmet) | powerdown |
-| Power stage and driver leakage (reported) | | 34.2 nA | 0.08 nA | 10.8 uA | powerdown |
-| Wake-up time from 0 V, 10 mA | at most 120 us | 135.5 us (unmet) | 159.8 us (unmet) | no figure (0.85 % still moving) | wake |
-| Wake-up overshoot from 0 V, 10 mA | at most 3 % | 0.74 % | 0.22 % | no figure | wake |
-| Wake-up time from 0.6 V, 10 mA | at most 120 us | 81.5 us | 89.9 us | no figure (0.27 % still moving) | wake |
-| Wake-up overshoot from 0.6 V, 10 mA | at most 3 % | 0.92 % | 0.13 % | no figure | wake |
-| Dip from 0.6 V, 10 mA (reported) | | 6.7 % | 7.4 % | no figure | wake |
-| Wake-up time from 0.9 V, 0 mA | at most 120 us | 53.1 us | 57.2 us | no figure (0.47 % still moving) | wake |
-| Wake-up overshoot from 0.9 V, 0 mA | at most 3 % | 2.29 % | 2.70 % | no figure | wake |
-| Dip from 0.9 V, 0 mA | at most 3 % | 0.001 % | 0.014 % | no figure | wake |
-| Output offset, 3 sigma of 40 samples | within 12 mV | -7.1 to 6.9 mV | | | offset |
-| Ramp peak after the search | 0.96 to 1.04 V | 0.9980 V (code 1000) | 1.0005 V (code 0010) | 1.0154 V (code 1111) | trim |
-| Ramp peak before the search (reported) | | 0.999 V | 0.851 V | 1.161 V | trim |
-| Ramp peak drift over five cycles (reported) | | 0.23 mV | 0.72 mV | 0.36 mV | trim |
-| Undershoot, 2 to 12 mA step | at most 50 mV | 19.0 mV | 19.2 mV | no figure (0.42 % still moving) | step |
-| Recovery to 1 % | at most 100 us | 17.2 us | 16.1 us | no figure | step |
+| DC output at 2 mA | 0.882 to 0.918 V | 0.9009 V | 0.9010 V | 0.8981 V | regulate |
+| DC output at 20 mA | 0.882 to 0.918 V | 0.9009 V | 0.9006 V | 0.9014 V | regulate |
+| Efficiency at 20 mA (stretch) | at least 85 % | 90.8 % | | | regulate |
+| Power-down current | at most 200 nA | 3.50 nA | 2.26 nA | 16.0 nA | powerdown |
+| Power stage and driver leakage (reported) | | 45.0 nA | 0.10 nA | 13.9 uA | powerdown |
+| Bias outputs settled after EN | at most 10 us | 4.15 us | 4.94 us | 5.55 us | bias |
+| Ramp unit current, 3 sigma of 20 samples (reported) | | 19.96 to 22.54 nA | | | bias |
+| Wake-up time from 0 V, 10 mA | at most 120 us | 137.5 us (unmet) | 162.0 us (unmet) | no figure (unmet, see below) | wake |
+| Wake-up overshoot from 0 V, 10 mA | at most 3 % | 0.76 % | 0.24 % | no figure (unmet, see below) | wake |
+| Wake-up time from 0.6 V, 10 mA | at most 120 us | 81.7 us | 90.8 us | 80.5 us | wake |
+| Wake-up overshoot from 0.6 V, 10 mA | at most 3 % | 0.95 % | 0.15 % | 1.04 % | wake |
+| Dip from 0.6 V, 10 mA (reported) | | 7.0 % | 7.4 % | 6.0 % | wake |
+| Wake-up time from 0.9 V, 0 mA | at most 120 us | 57.9 us | 59.1 us | no figure (0.59 % still moving) | wake |
+| Wake-up overshoot from 0.9 V, 0 mA | at most 3 % | 3.62 % (unmet) | 2.96 % | no figure | wake |
+| Dip from 0.9 V, 0 mA | at most 3 % | 0.89 % | 0.049 % | no figure | wake |
+| Output offset, 3 sigma of 40 samples | within 12 mV | -7.0 to 7.0 mV | | | offset |
+| Ramp peak after the search | 0.96 to 1.04 V | 1.0217 V (code 0111) | 1.0217 V (code 0010) | 1.0127 V (code 1110) | trim |
+| Ramp peak before the search (reported) | | 0.999 V | 0.864 V | 1.142 V | trim |
+| Ramp peak drift over five cycles (reported) | | 0.28 mV | 0.10 mV | 0.47 mV | trim |
+| Ramp peak after the search, core alone | 0.96 to 1.04 V | 0.9973 V (code 1000) | 0.9916 V (code 0011) | 1.0120 V (code 1110) | trim_core |
+| Same, 20 mismatch samples | 0.96 to 1.04 V | 0.931 to 1.066 V, 3 outside (unmet) | | | trim_core |
+| Undershoot, 2 to 12 mA step | at most 50 mV | 18.9 mV | 19.8 mV | no figure (0.34 % still moving) | step |
+| Recovery to 1 % | at most 100 us | 18.1 us | 16.2 us | no figure | step |
 | Logic bench failures, unknowns after reset | 0 | 0, 0 | | | logic |
 
-The trim search also runs on the core alone (fb_pwm_core with fb_bias, fb_clock and the logic), on the trim_core bench, which that run did not have yet. `signoff sim signoff/frostbuck.toml trim_core` printed 0.9977 V at code 1000 at tt, 1.0004 V at code 0010 at ss_cold and 1.0147 V at code 1111 at ff_hot (ramp_trimmed_core, met), and over 20 mismatch samples at tt 0.957 to 1.101 V, with 3 samples outside 0.96 to 1.04 V (trim_mismatch, unmet).
+At tt and ss_cold the output settles in every whole-circuit bench, and every row measured on transistors has its figure at tt. The empty start is too slow at tt and ss_cold, because soft-start is held to the rate at which the amplifier can move VC, and the charged start from 0.9 V at 0 mA overshoots by 3.62 % at tt. At ff_hot the output, once settled, wanders by 3 to 5 mV with a period of 20 to 30 us, so the settling rule prints no figure in most ff_hot runs, and the empty start at ff_hot rose to about 1.27 V before it came back. Neither is traced yet. doc/design_notes.md has what was tried and measured.
 
-At tt the output settles in every whole-circuit bench, and each row measured on transistors has its figure there. The empty start is too slow at tt and ss_cold, and at ff_hot the output still moves by 0.3 to 0.9 % at the end of every run, so the settling rule prints no figure there. Both come from the loop. An averaged loop run at tt (fb_ea and fb_divider on transistors, the modulator and the filter as equations) crosses over at 25 kHz with 39 degrees of phase margin, and the output rings near 30 kHz after every start. The whole-circuit benches run at ngspice's trtol of 1, because at trtol 7 the integration error kept that ring going by 2 to 4 mV even at tt. doc/design_notes.md has the compensations tried so far and why they were not kept.
-
-The loop model, the trim logic's flow, the drawn core and three of the four planted faults are not built yet. Their rows (loop stability, model agreement, routing and slack) fail, and signoff/pending says so.
+The loop model, the trim logic's flow, the drawn core and the planted faults are not built yet. Their rows (loop stability, model agreement, routing and slack) fail, and signoff/pending says so.
 
 ## Block currents
 
-Each block's supply current at tt, 1.8 V and 27 C, from its own bench (`signoff sim signoff/frostbuck.toml BENCH --corner tt`), against its share of the 1.2 uA controller budget.
+Each block's supply current at tt, 1.8 V and 27 C, from its own bench (`signoff sim signoff/frostbuck.toml BENCH --corner tt` on the same commit; these benches carry no row, so CI does not run them), against its share of the 1.2 uA controller budget.
 
 | Block | Bench | Current | Budget |
 |---|---|---|---|
+| fb_bias, with the 20 nA reference | bias | 0.01 nA besides the reference | 40 nA |
 | fb_ea | amplifier | 105 nA | 100 nA |
-| fb_comparator | comparator | 157 nA | 120 nA |
-| fb_pwm_core (ramp, trim array, comparator) | ramp | 462 nA | 390 nA |
-| fb_clock | clock | 179 nA | 150 nA |
-| fb_bias, fb_softstart, fb_preset, fb_deadtime, trim logic | none of their own | not measured alone | 40, 10, none, 120, 5 nA |
+| fb_comparator | comparator | 156 nA | 120 nA |
+| fb_pwm_core (ramp, trim array, comparator) | ramp | 449 nA | 390 nA |
+| fb_clock | clock | 180 nA | 150 nA |
+| fb_softstart, fb_preset, fb_deadtime, trim logic | none of their own | not measured alone | 10, none, 120, 5 nA |
 
-The whole controller draws 0.937 uA at 10 mA (regulate, tt, in the run named under Results), inside the 1.2 uA limit, although the comparator and the clock are over their budgets.
+The whole controller draws 0.784 uA at 10 mA (regulate, tt, in the run named under Results), 35 % inside the 1.2 uA limit, although the comparator and the clock are over their budgets.
 
 ## Building and checking
 
@@ -105,7 +108,7 @@ make check                             # tests of the project's own measurement 
 signoff run signoff/frostbuck.toml     # every bench at tt, ss_cold and ff_hot, and the limits
 ```
 
-While designing, one bench runs at one corner with `signoff sim signoff/frostbuck.toml BENCH --corner tt`. `.ci/run` installs what the project adds (Python packages from requirements.txt and `make`), builds, runs every configuration in signoff/ whole, prints signoff/pending and runs `make check`. On a fresh clone of 9ef21f7 with an empty HOME it took 75 minutes on 8 cores, while other simulations shared the machine, against the 35 that the run-time budget allows, and ended SIGNOFF FAIL (see Results) with 26 tests passed.
+While designing, one bench runs at one corner with `signoff sim signoff/frostbuck.toml BENCH --corner tt`. `.ci/run` installs what the project adds (Python packages from requirements.txt and `make`), builds, runs every configuration in signoff/ whole, prints signoff/pending and runs `make check`. On a fresh clone of 4c1c44a with an empty HOME it took 43 minutes on 8 cores, against the 35 that the run-time budget allows, and ended SIGNOFF OPEN with 26 tests passed.
 
 ## Documents
 
