@@ -6,7 +6,7 @@ COSIM_SOURCES := rtl/fb_trim_cosim.v rtl/fb_trim_logic.sv
 
 .PHONY: all cosim netlist
 
-all: cosim netlist
+all: cosim netlist layout
 
 cosim: $(COSIM_LIB)
 
@@ -43,11 +43,36 @@ $(IP_CELL_NETLIST): $(CELL_NETLIST)
 		cat $<; } > $@.part
 	mv $@.part $@
 
-# block benches at the crossings of the ranges, outside CI (make -j4 crossings)
-CROSSING_BENCHES := amplifier comparator ramp clock
+# fb_pwm_core layout, drawn by Magic with the kit's device generators; it also writes
+# fb_ramp.gds and fb_comparator.gds for checks of the subcells alone.
+# Magic exits with status zero after a script error, so the GDS is removed first and checked.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_GDS := $(BUILD)/layout/fb_pwm_core.gds
+CORE_SOURCES := ip/fb_pwm_core.spice ip/fb_ramp.spice ip/fb_comparator.spice
+LVS_NETLIST := $(BUILD)/layout/fb_pwm_core.lvs.spice
+
+.PHONY: layout
+
+layout: $(LAYOUT_GDS) $(LVS_NETLIST)
+
+$(LAYOUT_GDS): layout/fb_pwm_core.tcl
+	mkdir -p $(BUILD)/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/fb_pwm_core.tcl > $(BUILD)/layout/magic.log 2>&1
+	test -f $@
+
+# LVS compares the layout with the core's netlist less its wire loads, which stand for the
+# wiring that extraction now gives and cannot be drawn as devices.
+$(LVS_NETLIST): $(CORE_SOURCES)
+	mkdir -p $(BUILD)/layout
+	grep -hv '^C[A-Za-z0-9_]* [A-Za-z0-9_]* VSS [0-9.]*f' $(CORE_SOURCES) > $@
+
+# block benches at the crossings of the ranges, outside CI (make -j2 crossings)
+CROSSING_BENCHES := amplifier ramp clock comparator
 CROSSING_CORNERS := ss_cold_high ff_hot_low ss_passives_low ff_passives_high
 CROSSINGS := $(BUILD)/crossings
-CROSSING_LOGS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),$(CROSSINGS)/$(bench).$(corner).log))
+crossing_logs = $(foreach corner,$(CROSSING_CORNERS),$(CROSSINGS)/$(1).$(corner).log)
+CROSSING_LOGS := $(foreach bench,$(CROSSING_BENCHES),$(call crossing_logs,$(bench)))
 
 .PHONY: crossings
 
@@ -55,12 +80,17 @@ crossings: $(CROSSING_LOGS)
 	python3 scripts/crossings_table.py $(CROSSINGS) --benches $(CROSSING_BENCHES) \
 		--corners $(CROSSING_CORNERS) --output doc/crossings_table.md
 
-# A bench that fails still leaves its log, which the table reports.
-$(CROSSINGS)/%.log: benches/crossings.toml
+# The comparator is run after every other bench, because its file changes most often.
+$(call crossing_logs,comparator): | $(foreach bench,$(filter-out comparator,$(CROSSING_BENCHES)),$(call crossing_logs,$(bench)))
+
+# A bench that fails still leaves its log, which the table reports. Each log starts with the
+# checksums of the bench and of every block file at the time, since blocks change between runs.
+$(CROSSINGS)/%.log: benches/crossings.toml $(filter-out $(IP_CELL_NETLIST),$(wildcard ip/*.spice)) $(wildcard benches/*.sp benches/*.inc)
 	mkdir -p $(CROSSINGS)
 	bench=$(word 1,$(subst ., ,$*)); corner=$(word 2,$(subst ., ,$*)); \
+	sha256sum benches/crossings.toml benches/$$bench.sp benches/*.inc ip/*.spice > $@.part; \
 	signoff sim benches/crossings.toml $$bench --corner $$corner -j 1 \
-		--out $(BUILD)/signoff/crossings_$*  > $@.part 2>&1; \
+		--out $(BUILD)/signoff/crossings_$* >> $@.part 2>&1; \
 	echo "exit status $$?" >> $@.part; mv $@.part $@
 
 # tests of the project's own measurement code

@@ -5,12 +5,8 @@ fb_bias bench, start from power-down with each block's input diode as load
 VDDA_SOURCE vdda_source 0 {vdd}
 RDDA vdda_source VDDA 0.1
 
-* bias current, clamped as a mirror output would be
-VBIAS_RAIL bias_rail 0 {vdd}
-IBIAS_SOURCE bias_rail IBIAS 20n
-RBIAS_SOURCE bias_rail IBIAS 1G
-DCLAMP IBIAS bias_rail clamp
-.model clamp d is=1e-15
+* bias current
+.include $ROOT/benches/reference.inc
 
 * sequence
 * EN is low until 2 us, so the first 2 us show the power-down current.

@@ -9,12 +9,8 @@ VDD vdd_source 0 {vdd}
 RDD vdd_source VDDA 0.1
 VBIAS_SUPPLY bias_supply 0 {vdd}
 
-* bias current, clamped as a mirror output would be
-VBIAS_RAIL bias_rail 0 {vdd}
-IBIAS_SOURCE bias_rail IBIAS 20n
-RBIAS_SOURCE bias_rail IBIAS 1G
-DCLAMP IBIAS bias_rail clamp
-.model clamp d is=1e-15
+* bias current
+.include $ROOT/benches/reference.inc
 
 * 1 MHz clock, rising edges at 0.1 us and every 1 us after
 VCLK clk_source 0 PULSE(0 {vdd} 100n 2n 2n 498n 1u)

@@ -8,12 +8,8 @@ VDDA_SOURCE vdda_source 0 {vdd}
 RDDA vdda_source vdda 0.1
 VCORE_SENSE vdda vdda_core 0
 
-* bias current, clamped as a mirror output would be
-VBIAS_RAIL bias_rail 0 {vdd}
-IBIAS_SOURCE bias_rail ibias 20n
-RBIAS_SOURCE bias_rail ibias 1G
-DCLAMP ibias bias_rail clamp
-.model clamp d is=1e-15
+* bias current
+.include $ROOT/benches/reference.inc
 
 * 1 MHz clock, rising edges at 1 us and every 1 us after
 VCLK clock_source 0 PULSE(0 {vdd} 1u 2n 2n 498n 1u)

@@ -18,12 +18,18 @@ VLOAD load_level 0 {iload}
 * the run is 150 us long.
 .ic v(VOUT)=0.9
 
+* At most 2 ns a step at 1.98 V: with 10 ns, at ff and 70 C the PWM latch fell 10 to 20 ns
+* early in some cycles with no input moving (gone at 2 ns or at reltol 1e-4), and the output
+* wandered. At tt and ss_cold the duty moved by 0.01 % from cycle to cycle with 10 ns, so those
+* runs keep the faster step.
+.csparam max_step={vdd > 1.9 ? 2e-9 : 10e-9}
+
 .control
 set wr_singlescale
 set wr_vecnames
 save v(VOUT) v(LX) v(vdda_source) v(vddp_source) i(VDDA_SOURCE) i(VDDP_SOURCE) i(VBIAS_RAIL)
 + i(VSENSE) i(LCOIL)
-tran 5n 150u 0 10n
+tran 5n 150u 0 $&max_step
 wrdata regulate.txt v(VOUT) v(LX) v(vdda_source) v(vddp_source) i(VDDA_SOURCE) i(VDDP_SOURCE)
 + i(VBIAS_RAIL) i(VSENSE) i(LCOIL)
 .endc

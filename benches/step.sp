@@ -12,11 +12,17 @@ VLOAD load_level 0 PWL(0 2m 90u 2m 91u 12m)
 
 .ic v(VOUT)=0.9
 
+* At most 2 ns a step at 1.98 V: with 10 ns, at ff and 70 C the PWM latch fell 10 to 20 ns
+* early in some cycles with no input moving (gone at 2 ns or at reltol 1e-4), and the output
+* wandered. At tt and ss_cold the duty moved by 0.01 % from cycle to cycle with 10 ns, so those
+* runs keep the faster step.
+.csparam max_step={vdd > 1.9 ? 2e-9 : 10e-9}
+
 .control
 set wr_singlescale
 set wr_vecnames
 save v(VOUT) v(load_level)
-tran 5n 200u 0 10n
+tran 5n 200u 0 $&max_step
 wrdata step.txt v(VOUT) v(load_level)
 .endc
 .end

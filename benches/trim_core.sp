@@ -12,12 +12,8 @@ RDDA vdda_source VDDA 0.1
 VREF_SOURCE vref_source 0 0.6
 RREF vref_source VREF 10k
 
-* bias current, clamped as a mirror output would be
-VBIAS_RAIL bias_rail 0 {vdd}
-IBIAS_SOURCE bias_rail IBIAS 20n
-RBIAS_SOURCE bias_rail IBIAS 1G
-DCLAMP IBIAS bias_rail clamp
-.model clamp d is=1e-15
+* bias current
+.include $ROOT/benches/reference.inc
 
 * 1 MHz clock
 VCLK clock_source 0 PULSE(0 {vdd} 200n 2n 2n 498n 1u)

@@ -20,12 +20,18 @@ VLOAD load_level 0 {iload}
 * powered down, output still at vout0
 .ic v(VOUT)={vout0}
 
+* At most 2 ns a step at 1.98 V: with 10 ns, at ff and 70 C the PWM latch fell 10 to 20 ns
+* early in some cycles with no input moving (gone at 2 ns or at reltol 1e-4), and the output
+* wandered. At tt and ss_cold the duty moved by 0.01 % from cycle to cycle with 10 ns, so those
+* runs keep the faster step.
+.csparam max_step={vdd > 1.9 ? 2e-9 : 10e-9}
+
 .control
 set wr_singlescale
 set wr_vecnames
 save v(VOUT) v(EN) v(xdut.power) v(xdut.xea.pb) v(xdut.ib_ss) v(xdut.ib_ramp)
 + v(xdut.ib_cmp) v(xdut.ib_clk)
-tran 5n $&stop_time 0 10n
+tran 5n $&stop_time 0 $&max_step
 wrdata wake.txt v(VOUT) v(EN) v(xdut.power) v(xdut.xea.pb) v(xdut.ib_ss) v(xdut.ib_ramp)
 + v(xdut.ib_cmp) v(xdut.ib_clk)
 .endc

@@ -14,39 +14,41 @@ XMPA da INP tail VDDA sky130_fd_pr__pfet_01v8_lvt w=12 l=5 nf=2 ad=1.74 as=1.74 
 XMPB db INN tail VDDA sky130_fd_pr__pfet_01v8_lvt w=12 l=5 nf=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as above
 
 * push-pull first stage
-XMDA da da VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ ramp-side load
-XMDB db db VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ target-side load
-XM7 x db VSS VSS sky130_fd_pr__nfet_01v8 w=0.8 l=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ pull-down, width sets a zero systematic offset
-XM16A pas da VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ stacked pair copies about half the ramp side
-XM16B pa da pas VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as above
-XM4 pa pa VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pull-up mirror input
-XM15A x pa VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pull-up, four units
-XM15B x pa VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as above
-XM15C x pa VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as above
-XM15D x pa VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as above
+* Every matched NMOS is one 1 x 1 um unit, so the pull-down and the half copy
+* follow from unit counts alone. Larger units match better but slow the firing
+* at 1 V/us and the held decision of a trim search.
+XMDA da da VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ramp-side load, w=1 against narrow-width mismatch
+XMDB db db VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ target-side load, as above
+XM7 x db VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pull-down, one unit
+XM16A pas da VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two units stacked copy half the ramp side
+XM16B pa da pas VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as above
+XM4 pa pa VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pull-up mirror input, short to keep pa fast
+XM15A x pa VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pull-up, two units
+XM15B x pa VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as above
 
 * class-AB second stage
 * XM13 keeps l=1. At l=0.5 it leaks 35 nA at ff and 70 C, which beats XM12 and
 * fires the output with no input at all.
 XM13S ys RST VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ open while RST is high
-XM13 OUT x ys VDDA sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ low threshold turns on early in the fall of x
-XM12A OUT da os VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ adaptive load, stacked pair copies half the ramp side
-XM12B os da VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as above
+XM13 OUT x ys VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ low threshold turns on early in the fall of x, narrow for less charge on x
+XM12A OUT da os1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ adaptive load, about a seventh of the ramp side
+XM12B os1 da os2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as above
+XM12C os2 da VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as above
 
 * output latch
 * OUT pulls x down once it rises, so the comparator holds its decision until the
 * next reset, also through the held cycle of a trim search.
-XMFA x OUT xf VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weaker than XMRX
-XMFB xf rstb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ opens the latch during the reset
+XMFA x OUT xf VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weaker than XMRX, short for less charge on OUT
+XMFB xf rstb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ opens the latch during the reset, short for less charge on rstb
 
 * reset of both stages
 * XMEQ shorts the two loads while the ramp is emptied. Each cycle then starts
 * balanced, whatever the last one did, and the target side takes over as soon
 * as the ramp passes VC, even at VC = 0.
 XMEQ da RST db VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ a few kohm against 40 nA
-XMRX x rstb VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tens of uA against the 80 nA pull-down
+XMRX x rstb VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tens of uA against the pull-down, 0.18 long against leakage at ff and 70 C
 XMRYA OUT RST ry VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ waits for x high, so XM13 is already off
-XMRYB ry x VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as above
+XMRYB ry x VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as above, short for less charge on x
 XMIP rstb RST VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ reset inverter, RST edges are 2 ns
 XMIN rstb RST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as above
 
@@ -69,5 +71,6 @@ C8 xf VSS 1f
 C9 ry VSS 1f
 C10 rstb VSS 1f
 C11 enb VSS 1f
-C12 os VSS 1f
+C12 os1 VSS 1f
+C13 os2 VSS 1f
 .ends fb_comparator

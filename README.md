@@ -91,7 +91,7 @@ Each block's supply current at tt, 1.8 V and 27 C, from its own bench (`signoff 
 |---|---|---|---|
 | fb_bias, with the 20 nA reference | bias | 0.01 nA besides the reference | 40 nA |
 | fb_ea | amplifier | 105 nA | 100 nA |
-| fb_comparator | comparator | 156 nA | 120 nA |
+| fb_comparator | comparator | 129.7 nA | 120 nA |
 | fb_pwm_core (ramp, trim array, comparator) | ramp | 449 nA | 390 nA |
 | fb_clock | clock | 180 nA | 150 nA |
 | fb_softstart, fb_preset, fb_deadtime, trim logic | none of their own | not measured alone | 10, none, 120, 5 nA |

@@ -34,7 +34,7 @@ Two more attempts at the empty start were made in scratch trees at tt with trtol
 
 **The loop rings because its phase margin is low.** The wander above has the period of a ring, and the ring is the loop's. An averaged loop at tt (fb_ea and fb_divider as transistors, the modulator as VIN over a 1.0 V ramp, the coil with its 2.09 ohm, the 4.7 uF capacitor and 90 ohm of load, a small-signal injection at FB, scratch AC run) crosses over at 25 kHz with 39 degrees of phase margin, before the modulator's delay, against the 50 to 70 degrees of the plan. The amplifier's mid-band gain, gm1 times Rz, is about twice the plan's, so the crossover sits above the filter's 23 kHz resonance with little lead left. In the same run, 7/8 of Rz with 7.5 pF of Cc gives 57 degrees at 21 kHz at tt, and 62 to 76 degrees at the ss_cold and ff_hot supplies and ramp peaks (1.62 V with 0.85 V, 1.98 V with 1.16 V). In the whole circuit (scratch runs at tt, trtol 7) that compensation rings less after a start from 0.6 V (80 us, 0.4 % overshoot, settled) and from 0 V (141 us, 0.6 %), but the charged start from 0.9 V at 0 mA overshoots by 4.9 % and the regulate bench's start by 7.9 %, against 2.2 % and 5 % now. Other mixes of Rz and Cc did the same (2.8 to 5.2 % from 0.9 V at 0 mA), and so did a second tail unit switched in during the preset window. Two mechanisms were found, neither cured yet. The preset loop settles more slowly with a larger Cc, so FB's handover from the filtered duty to the divider steps the amplifier's input by up to 36 mV, and Rz passes that step to VC at once. And while SS sits near VREF, the soft-start device shares the reference side of the pair, so the amplifier's balance point moves by up to nUT ln 2 as SS rises past VREF. Cutting the soft-start device out of the pair at SSDONE made that step sudden and the charged overshoot rose to 4.0 %, and pulling SS to VDDA at SSDONE kicked the first stage through the device's gate and gave 6.4 %. Driving the reference device's gate from SS or VREF through switches, in place of the parallel soft-start device, moved the amplifier's balance point instead, so the preset window ended with the filtered duty 75 mV above VREF and the charged start overshot by 8.6 %. The compensation stays as it is until the loop model and the start-up are reworked together, and signoff/pending says so (loop_stability). A later averaged run with the signoff kit models and the core's own load on VC, the 1 pF plate on TARGET behind its switch, gives 57 degrees at 23 kHz at tt, 61 degrees at 24 kHz at ss_cold and 50 degrees at 22 kHz at ff_hot, so that earlier run had left out the pole that lowers the crossover. The output's failure to settle at ff_hot came from the boost sensor's leakage instead (see fb_ea).
 
-**Open: the output wanders at ff_hot.** In the CI run of 0072ec7 the output at ff_hot, once settled, wandered by 3 to 5 mV with a period of 20 to 30 us in the regulate bench (1.33 % over the last 20 us at 10 mA), the step bench and the charged start, so those runs printed no settling figure. The averaged loop gives 50 degrees of phase margin at ff_hot, which would damp a ring within a few periods, so the wander is sustained by something else, perhaps a limit cycle in the modulator or a numerical effect like the one trtol 1 cured at tt. In the same run the empty start at ff_hot rose to about 1.27 V between 70 and 135 us after EN before it came back. Neither is traced yet (signoff/pending, ff_hot_wander and wakeup_overshoot).
+**The wander at ff_hot was the simulator's.** In the CI run of 0072ec7 the output at ff_hot, once settled, wandered by 3 to 5 mV with a period of 20 to 30 us in the regulate, step and charged wake runs, so those runs printed no settling figure. The duty there jumped between 0.46 and 0.48 from cycle to cycle (standard deviation 0.7 %, against 0.01 % at tt and ss_cold, regulate runs of that CI run), while VC held still to 0.1 mV. Saving every node of the modulator in a scratch regulate run at ff_hot showed why: in some cycles the PWM latch in fb_deadtime flipped 10 to 20 ns before CMP had moved past 0.3 V, with both its inputs still and its supply steady. A buffer with a 1 V threshold between CMP and the latch did not change that, so it was dropped. With time steps of at most 2 ns, or with reltol at 1e-4, the latch falls with CMP in every cycle and the duty moves smoothly (scratch runs to 48 us); at 5 ns the flips are fewer but still there. The regulate, wake and step decks now cap the step at 2 ns, which costs about a third more run time (166 s against 125 s for the 48 us scratch run; 185 s at reltol 1e-4).
 
 **Halving the amplifier's tail current worsened the charged starts.** A 25 nA tail, tried for phase margin and current, raised the overshoot at 0 mA from 0.9 V to 7 % and at 10 mA from 0.9 V to 10 % (scratch runs at tt), against 2.2 % and 4.9 % with 50 nA. The cause was not traced, and the tail stays at 50 nA.
 
@@ -49,6 +49,8 @@ Two more attempts at the empty start were made in scratch trees at tt with trtol
 **The boost sensor leaked into the first stage at ff_hot.** The regulate, wake and step benches printed no figure at ff_hot in the CI run of 9ef21f7, because the output still moved by 0.3 to 0.9 % at the end. An averaged loop of fb_ea and fb_divider on transistors (scratch AC run at ff_hot) showed why. The sensor XMsense, a short low-threshold PMOS whose source is D, carried 4.8 nA out of D with X 70 mV above D, so the first stage ran 10 mV off balance and the output settled near 0.885 V in the AC run. In the transient this leakage follows X and D, and the output crept for tens of microseconds. XMsensesw now opens the sensor's drain once SSDONE is high. In the same AC run the output then sits at 0.9009 V. In a scratch tree with an earlier fb_bias the regulate bench at ff_hot then printed settled figures at all three loads (0.9016, 0.9019 and 0.8992 V) and the step bench 18.5 mV and 20.1 us, but in the CI run of 0072ec7 the output at ff_hot still wandered (see the whole-circuit notes).
 
 **The bleed lost to the sensor's leakage at ff_hot.** With the bleed at l = 4 um, 5.4 nA of bleed met 5.5 nA of sensor leakage at ff_hot, the boost turned half on and FB moved by 15 mV. The bleed is now l = 2 um.
+
+**Parked VC leaves Y behind, and the charged start meets the soft-start knee.** While PARK holds VC at the divider's middle node and X at XR, Y follows X only through Rz and Cc, a 20 us time constant, and at ff_hot the boost sensor also pulls Y down to 0.09 V (NB at 0.35 V). When PARK falls, the current in Rz, some 40 nA at tt, moves VC by 60 mV in the first 2 us of the preset window (0.306 to 0.367 V, scratch wake from 0.9 V at 0 mA at tt, saving every node of fb_ea), and the preset loop has not recovered when the power FETs start; that, not the LC, is the charged start's 3.62 % overshoot at tt. Four repairs were tried in scratch trees with the wake bench, none kept (the comparator in these trees was the earlier one). (1) A switch shorting Rz and a third boost cut, both while PARK is high: the preset loop now settled, but on the balance point that the soft-start device lowers by nUT ln 2 while SS equals VREF, so the charged start dipped by 6.27 % (overshoot 1.58 %, tt); the empty start at ff_hot still rose to 1.24 V. (2) With (1), SS released from FB at RUN, so the clamp's current lifts it ahead of FB through the window: the charged start met every row at tt (0 us, 0.35 %, dip 1.49 %) and ss_cold (0.36 %, dip 0.64 %) and the empty start at tt took 130.7 us, but FB fell while the FETs were off and SS led by 170 mV at POWER from 0.6 V, the boost slammed VC up and the output rose to 1.52 V at ff_hot and overshot by 6.0 % at ss_cold, and the charged start at ff_hot dipped by 3.4 %. (3) SS released at the end of PARK instead: 3.46 % overshoot from 0.6 V at tt and 29.7 % from 0 V at ff_hot. (4) With (1), SS held to POWER as now but the soft-start device at a quarter of the reference device's W/L and the clamp at 1:1, so SS leads by a fixed nUT ln 4: 8.3 % from 0.6 V at tt, charged dip 5.5 % at ff_hot. A fifth version, which releases SS only when it is already near VREF, so that only a charged output gets the lead, could not be checked before this run. The charged rows at tt and the empty start at ff_hot stay open (wake_charged_overshoot, wakeup_overshoot).
 
 ## fb_bias
 
@@ -73,6 +75,10 @@ Two more attempts at the empty start were made in scratch trees at tt with trtol
 **Narrow devices match worse than their area.** The kit scales nfet_01v8 mismatch up by 1.85 at w = 0.42 um and l = 1 um, so the input offset comes out at 19.5 mV sigma (40 samples of a scratch DC trip run at tt), dominated by the 10.5 mV of each load diode, against the 2 mV that the trim budget wants. Not repaired (see signoff/pending, trim_mismatch).
 
 **A single-mirror first stage matched well but was not push-pull.** Switching on the mismatch of one device group at a time (30 samples of a slow-ramp trip run at tt, 16.4 mV sigma in all) gave 11.0 and 10.0 mV for the two load diodes, 5.5 mV for the stacked copy of the ramp side, 5.3 mV for the pull-down, 4.9 mV for the pull-up mirror's input, 2.7 mV for the pull-up and 1.8 mV for the input pair. Enlarging those devices in place put 100 to 200 fF on the first stage's nodes, the copies lagged, and the comparator no longer fired at 1 V/us. A first stage that compares both sides through one NMOS mirror on one node, with a replica-biased floor under that node, reached 3.6 mV of offset sigma and 119 nA (comparator bench, tt), and all 20 mismatch samples of the trim_core bench landed within 0.966 to 1.005 V. It drops the push-pull first stage of the comparator that sets this design apart, though, so it was not kept, and the comparator's current and offset stay open (comparator_current, trim_mismatch).
+
+**Unit NMOS devices halved the offset and cut the current.** The first stage's loads, pull-down and stacked copy are now identical 1 x 1 um NMOS units, so their ratios come from unit counts and no width sits in another model bin; at w = 0.42 um the kit scales threshold mismatch by 1.85, at w = 1 um by about 1.2. With a narrower output device, a seventh-size adaptive load and short reset devices the comparator bench reads 129.7 nA at tt (156.3 nA before) and 140.9 nA at ff_hot, with 193.9 ns of delay at tt (183.9 ns before). Thirty comparators with mismatch in one scratch run, INN at 0.6 V and INP rising at 50 mV/us, gave an offset sigma of 11.0 and 10.6 mV for two seeds (16.8 and 21.5 mV before), and the held decision at 10 mV of overdrive fires 376 ns into the held cycle at tt (488 ns before). Twenty trim_core samples at tt still put 3 outside 0.96 to 1.04 V (0.949 to 1.041 V). At 20 nA the loads stay in weak or moderate inversion even at l = 20 um, so each device's input-referred offset squared times its gate capacitance stays near 40 fF mV2 whatever its shape, and 2 mV in all would need about 100 fF on each first-stage node, too slow for the held decision.
+
+**Three faster variants failed.** A pull-down of the ramp-side load driven from OUT collapsed both loads at reset, since XMEQ shorts them, and the delay rose to 293 ns. Feedback from x lifting the pull-up mirror's gate kept that gate at VDDA through the reset, and the next cycle fired before the crossing. Units of 1 x 2 um matched to 6.4 to 7.7 mV but fired 228 ns after the crossing at 1 V/us and decided 10 mV held ramps near or past 500 ns.
 
 ## fb_ramp
 
@@ -109,3 +115,11 @@ Two more attempts at the empty start were made in scratch trees at tt with trtol
 **The comparator's offset moves the trimmed peak out of range.** The trim_core bench runs the search on fb_pwm_core with fb_bias, fb_clock and the logic, in about a minute a sample against ten for the whole circuit, and agrees with the trim bench at tt to 0.4 mV (0.9977 V against 0.9980 V, both at code 1000). Over 20 mismatch samples at tt, 3 ended outside 0.96 to 1.04 V (0.957 to 1.101 V, signoff sim of trim_core). In the sample at 1.101 V the comparator had not fired by the sample point with the held ramp 46 mV above VREF, so the search kept code 1000 and dropped every later bit. In the sample at 0.957 V it tripped 14 to 26 mV below VREF. In that sample the 8 of 13 ratio of the held ramp was only 0.16 % off (scratch run). The comparator's matching is the repair (see fb_comparator).
 
 **The bias mirrors spread the untrimmed peak twice as far as planned.** The untrimmed peak spread over those samples with a sigma of 6 % (0.923 to 1.109 V). It follows fb_bias's IB_RAMP output, which has a sigma of 7.5 % over 10 samples of a scratch DC run of fb_bias alone, with 1 x 4 um output mirrors, and the peak's residual spread after that is 1.65 %. The trim array's range assumes about 3 %, so a 3-sigma bias sample at a capacitance corner could run past its ends. fb_bias's outputs now spread by about 2 % (see fb_bias).
+
+## fb_pwm_core layout
+
+**The first array lost a quarter of the ramp's peak.** layout/fb_pwm_core.tcl first drew the trim units in two long rows with their switches in channels above and below, and the extracted ramp peaked at 0.784 V at code 1000 against 0.984 V for the schematic (core bench, tt). Each unit's middle node carried 5 to 12 fF of wiring against the schematic's 1 fF, so an open unit no longer came near zero, and RAMP carried about 44 fF, 25 fF of it a 110 um metal4 bus over the substrate. The array is now eight rows of two units on either side of one metal4 RAMP line, with each unit's switches under its own plate, so a middle node is its plate plus about 2.4 um of metal2 (1.9 fF extracted, plus the 0.94 fF that Magic gives every kit MIM plate), and RAMP in fb_ramp alone carries 28.5 fF. The extracted ramp then peaks 7.6 % below the schematic at tt with the comparator from its schematic, and 9.3 % below it with the whole core extracted (0.8925 V). XC0 at 5.8 um a side in place of 6.89 um would bring the extracted peak back to 0.985 V (edit of the extracted netlist only); it is not made, because the other benches still simulate the schematic.
+
+**The drawn comparator never fires.** In the extracted core, CMP peaks at 0.27 V in the core bench at tt and every trim search ends at code 0000, so signoff/fb_pwm_core.toml fails its ramp_trimmed_core row at every corner (0.940 to 1.127 V). The row-and-channel wiring that suits the ramp put 55 fF on x, 38 to 39 fF on da and db, 49 fF on CMP and 46 fF on rstb, where the schematic assumes 1 fF, and at 40 nA those nodes cannot move within a cycle. Removing only those capacitors from the extracted netlist makes CMP fire again. The comparator needs a compact layout with local wiring.
+
+**Small drawing faults.** The smallest vias lacked the kit's 0.085 um enclosure on two sides and the 0.15 um gate contacts fell under the metal1 minimum area, which DRC caught; every via now sits on a metal1 pad and the gate pads grow away from the diffusion. Tracks that ran within 1.34 um of a MIM plate broke capm.11 and were moved. A gate line that ended under its via row left CODE3 two gates short in LVS, and XCTARGET placed across a channel shorted TARGET to VSS; both were redrawn.
