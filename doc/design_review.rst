@@ -136,9 +136,11 @@ so under the key named here.
      - The comparator drew 202 nA against 120 nA, and fb_clock 182 nA against
        150 nA, leaving about 13 % of margin on iq.
      - Degrades the iq margin
-     - Not repaired yet. The comparator draws 157 nA and fb_clock 179 nA at
-       tt. A comparator with a single-mirror first stage drew 119 nA, and a
-       clock with clocked inverters 128 nA, but the first gave up the
+     - Partly repaired. The comparator's matched NMOS devices are now 1 x 1 um
+       units, and with a narrower output stage it draws 129.7 nA at tt
+       (comparator bench at tt, signoff sim of the file as committed in 7bc83bb). fb_clock still draws
+       179.5 nA. A comparator with a single-mirror first stage drew 119 nA,
+       and a clock with clocked inverters 128 nA, but the first gave up the
        push-pull first stage and the second moved the ramp's peak by up to
        9 mV from cycle to cycle, so neither was kept (design notes). The
        README keeps a table of each block's current from its own bench.
@@ -158,10 +160,11 @@ so under the key named here.
      - A preset window after RUN. Both FETs stay off while the PWM latch
        runs, and the amplifier regulates the latch's filtered duty against
        SS, which follows FB, so VC lands where the duty matches the output.
-       Both FETs then start together in forced conduction. The dip is below
-       0.02 % at tt and ss_cold (CI run of 9ef21f7); at ff_hot the output
-       still moves at the end of the run, so no figure is printed (pending:
-       wake_charged_dip).
+       Both FETs then start together in forced conduction. The dip is
+       0.87 % at tt, 0.049 % at ss_cold and 0.024 % at ff_hot (CI run of
+       7bc83bb), but the output overshoots by about 4 % at tt and ss_cold,
+       because the current left in Rz after PARK moves VC (pending:
+       wake_charged_overshoot).
      - wake bench at vout0 = 0.9 V, 0 mA (wake_charged_time,
        wake_charged_overshoot, wake_charged_dip)
    * - R19
@@ -183,8 +186,10 @@ so under the key named here.
        which puts many parts above 1.04 V after trim.
      - Breaks ramp_trimmed under mismatch
      - The ramp units are 40 um2, and fb_bias's outputs now spread by about
-       2 % sigma. The comparator's input offset is still about 16 to 19.5 mV
-       sigma against the 2 mV that the budget allows.
+       2 % sigma. The comparator's input offset is now about 11 mV sigma
+       (unit NMOS devices, scratch trip run of 30 samples), still against the
+       2 mV that the budget allows, and 3 of 20 trim_core samples at tt land
+       outside the row (0.949 to 1.041 V).
      - trim_core bench under 20 mismatch samples at tt (trim_mismatch), and
        at every corner without mismatch (ramp_trimmed_core); pending:
        trim_mismatch

@@ -46,42 +46,40 @@ A cycle starts at the rising clock edge. fb_clock makes a reset pulse of about 2
 
 ## Results
 
-Every figure below is a schematic figure: no block is drawn yet, so nothing is extracted. They come from one run of `signoff run signoff/frostbuck.toml`, the command that CI runs, on a fresh clone of 4c1c44a (the circuits of 0072ec7, with the pending list from that commit's own CI run, which gave the same figures), and the bench and corner are named with each. A run that prints no figure is listed as such, with the reason that benches/settling.py gave. That run ended SIGNOFF OPEN: every row that fails is on the list in signoff/pending.
+Every figure below is a schematic figure: the core is drawn (see below), but its extraction does not work yet, so the models configuration still simulates every block from its schematic. They come from one run of `.ci/run` on a fresh clone of 7bc83bb with an empty HOME, and the bench and corner are named with each. That run ended SIGNOFF FAIL only because eight rows of signoff/pending no longer had anything failing under them (the ff_hot rows that the 2 ns time step mended, and the trim bench's row); the next commit removes them and changes nothing else that CI runs, and it has not had a CI run of its own. A run that prints no figure is listed as such, with the reason that benches/settling.py gave.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| Output at 10 mA | 0.882 to 0.918 V | 0.9010 V | 0.9009 V | 0.9022 V (no other figure, 1.33 % still moving) | regulate |
-| Switching frequency at 10 mA | 0.99 to 1.01 MHz | 1.000 MHz | 1.000 MHz | no figure (unmet) | regulate |
-| Controller current at 10 mA | at most 1.2 uA | 0.784 uA | | | regulate |
+| Output at 10 mA | 0.882 to 0.918 V | 0.9010 V | 0.9010 V | 0.9009 V | regulate |
+| Switching frequency at 10 mA | 0.99 to 1.01 MHz | 1.000 MHz | 1.000 MHz | 1.000 MHz | regulate |
+| Controller current at 10 mA | at most 1.2 uA | 0.745 uA | | | regulate |
 | Divider current (reported) | | 1.074 uA | | | regulate |
-| DC output at 2 mA | 0.882 to 0.918 V | 0.9009 V | 0.9010 V | 0.8981 V | regulate |
-| DC output at 20 mA | 0.882 to 0.918 V | 0.9009 V | 0.9006 V | 0.9014 V | regulate |
+| DC output at 2 and 20 mA | 0.882 to 0.918 V | 0.9009 V | 0.9008 to 0.9010 V | 0.9009 V | regulate |
 | Efficiency at 20 mA (stretch) | at least 85 % | 90.8 % | | | regulate |
-| Power-down current | at most 200 nA | 3.50 nA | 2.26 nA | 16.0 nA | powerdown |
-| Power stage and driver leakage (reported) | | 45.0 nA | 0.10 nA | 13.9 uA | powerdown |
-| Bias outputs settled after EN | at most 10 us | 4.15 us | 4.94 us | 5.55 us | bias |
-| Ramp unit current, 3 sigma of 20 samples (reported) | | 19.96 to 22.54 nA | | | bias |
-| Wake-up time from 0 V, 10 mA | at most 120 us | 137.5 us (unmet) | 162.0 us (unmet) | no figure (unmet, see below) | wake |
-| Wake-up overshoot from 0 V, 10 mA | at most 3 % | 0.76 % | 0.24 % | no figure (unmet, see below) | wake |
-| Wake-up time from 0.6 V, 10 mA | at most 120 us | 81.7 us | 90.8 us | 80.5 us | wake |
-| Wake-up overshoot from 0.6 V, 10 mA | at most 3 % | 0.95 % | 0.15 % | 1.04 % | wake |
+| Power-down current | at most 200 nA | 3.49 nA | 2.26 nA | 14.5 nA | powerdown |
+| Power stage and driver leakage (reported) | | 44.7 nA | 0.10 nA | 13.8 uA | powerdown |
+| Bias outputs settled after EN | at most 10 us | 4.15 us | | 5.55 us (slowest) | bias |
+| Wake-up time from 0 V, 10 mA | at most 120 us | 136.7 us (unmet) | no figure, still moving 0.235 % (unmet) | 132.7 us (unmet) | wake |
+| Wake-up overshoot from 0 V, 10 mA | at most 3 % | 0.70 % | no figure (unmet) | 42.1 % (unmet) | wake |
+| Wake-up time from 0.6 V, 10 mA | at most 120 us | 80.9 us | 88.5 us | 79.6 us | wake |
+| Wake-up overshoot from 0.6 V, 10 mA | at most 3 % | 0.92 % | 0.10 % | 1.24 % | wake |
 | Dip from 0.6 V, 10 mA (reported) | | 7.0 % | 7.4 % | 6.0 % | wake |
-| Wake-up time from 0.9 V, 0 mA | at most 120 us | 57.9 us | 59.1 us | no figure (0.59 % still moving) | wake |
-| Wake-up overshoot from 0.9 V, 0 mA | at most 3 % | 3.62 % (unmet) | 2.96 % | no figure | wake |
-| Dip from 0.9 V, 0 mA | at most 3 % | 0.89 % | 0.049 % | no figure | wake |
+| Wake-up time from 0.9 V, 0 mA | at most 120 us | 58.1 us | 62.1 us | 0 us | wake |
+| Wake-up overshoot from 0.9 V, 0 mA | at most 3 % | 3.97 % (unmet) | 3.98 % (unmet) | 1.51 % | wake |
+| Dip from 0.9 V, 0 mA | at most 3 % | 0.87 % | 0.049 % | 0.024 % | wake |
 | Output offset, 3 sigma of 40 samples | within 12 mV | -7.0 to 7.0 mV | | | offset |
-| Ramp peak after the search | 0.96 to 1.04 V | 1.0217 V (code 0111) | 1.0217 V (code 0010) | 1.0127 V (code 1110) | trim |
+| Ramp peak after the search | 0.96 to 1.04 V | 1.0218 V | 1.0218 V | 0.9941 V | trim |
 | Ramp peak before the search (reported) | | 0.999 V | 0.864 V | 1.142 V | trim |
-| Ramp peak drift over five cycles (reported) | | 0.28 mV | 0.10 mV | 0.47 mV | trim |
-| Ramp peak after the search, core alone | 0.96 to 1.04 V | 0.9973 V (code 1000) | 0.9916 V (code 0011) | 1.0120 V (code 1110) | trim_core |
-| Same, 20 mismatch samples | 0.96 to 1.04 V | 0.931 to 1.066 V, 3 outside (unmet) | | | trim_core |
-| Undershoot, 2 to 12 mA step | at most 50 mV | 18.9 mV | 19.8 mV | no figure (0.34 % still moving) | step |
-| Recovery to 1 % | at most 100 us | 18.1 us | 16.2 us | no figure | step |
+| Ramp peak drift over five cycles (reported) | | 0.39 mV | 0.06 mV | 0.47 mV | trim |
+| Ramp peak after the search, core alone | 0.96 to 1.04 V | 0.9974 V (code 1000) | 1.0214 V (code 0010) | 0.9935 V (code 1111) | trim_core |
+| Same, 20 mismatch samples | 0.96 to 1.04 V | 0.949 to 1.041 V, 3 outside (unmet) | | | trim_core |
+| Undershoot, 2 to 12 mA step | at most 50 mV | 19.1 mV | 20.9 mV | 16.3 mV | step |
+| Recovery to 1 % | at most 100 us | 18.1 us | 16.1 us | 21.0 us | step |
 | Logic bench failures, unknowns after reset | 0 | 0, 0 | | | logic |
 
-At tt and ss_cold the output settles in every whole-circuit bench, and every row measured on transistors has its figure at tt. The empty start is too slow at tt and ss_cold, because soft-start is held to the rate at which the amplifier can move VC, and the charged start from 0.9 V at 0 mA overshoots by 3.62 % at tt. At ff_hot the output, once settled, wanders by 3 to 5 mV with a period of 20 to 30 us, so the settling rule prints no figure in most ff_hot runs, and the empty start at ff_hot rose to about 1.27 V before it came back. Neither is traced yet. doc/design_notes.md has what was tried and measured.
+Every ff_hot run now settles: its wander came from the simulator's time step, not from the circuit (doc/design_notes.md). The empty start is too slow at every corner and overshoots by 42 % at ff_hot, where the slew boost latches on, and the charged start from 0.9 V at 0 mA overshoots by about 4 % at tt and ss_cold. Four repairs of the charged start were tried and each broke another start; the design notes keep them.
 
-The loop model, the trim logic's flow, the drawn core and the planted faults are not built yet. Their rows (loop stability, model agreement, routing and slack) fail, and signoff/pending says so.
+The drawn core (layout/fb_pwm_core.tcl, doc/fb_pwm_core_layout.png) passes DRC and LVS in signoff/fb_pwm_core.toml in the same CI run, but its comparator's wiring is too heavy for 40 nA and it never fires once extracted, so that configuration's row fails (SIGNOFF OPEN, pending). The loop model, the trim logic's flow and the planted faults are not built yet; their rows fail, and signoff/pending says so. The block benches at the crossings of the ranges are in doc/crossings.md.
 
 ## Block currents
 
@@ -96,21 +94,24 @@ Each block's supply current at tt, 1.8 V and 27 C, from its own bench (`signoff 
 | fb_clock | clock | 180 nA | 150 nA |
 | fb_softstart, fb_preset, fb_deadtime, trim logic | none of their own | not measured alone | 10, none, 120, 5 nA |
 
-The whole controller draws 0.784 uA at 10 mA (regulate, tt, in the run named under Results), 35 % inside the 1.2 uA limit, although the comparator and the clock are over their budgets.
+The whole controller draws 0.745 uA at 10 mA (regulate, tt, in the run named under Results), 38 % inside the 1.2 uA limit, although the comparator and the clock are over their budgets.
 
 ## Building and checking
 
-The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice, Verilator, Icarus Verilog, Yosys and the SKY130 kit under `$PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends `SIGNOFF OPEN` has every failing item on the list in signoff/pending, and is not a sign-off.
+The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice, Verilator, Icarus Verilog, Yosys, Magic, Netgen, KLayout and the SKY130 kit under `$PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends `SIGNOFF OPEN` has every failing item on the list in signoff/pending, and is not a sign-off.
 
 ```
-make                                   # d_cosim library of the trim logic, its kit-cell netlist
+make                                   # d_cosim library of the trim logic, its kit-cell netlist, the core's GDS
 make check                             # tests of the project's own measurement code
 signoff run signoff/frostbuck.toml     # every bench at tt, ss_cold and ff_hot, and the limits
+signoff run signoff/fb_pwm_core.toml   # the drawn core: DRC, LVS, extraction and its own row
 ```
 
-While designing, one bench runs at one corner with `signoff sim signoff/frostbuck.toml BENCH --corner tt`. `.ci/run` installs what the project adds (Python packages from requirements.txt and `make`), builds, runs every configuration in signoff/ whole, prints signoff/pending and runs `make check`. On a fresh clone of 4c1c44a with an empty HOME it took 43 minutes on 8 cores, against the 35 that the run-time budget allows, and ended SIGNOFF OPEN with 26 tests passed.
+While designing, one bench runs at one corner with `signoff sim signoff/frostbuck.toml BENCH --corner tt`. `.ci/run` installs what the project adds (Python packages from requirements.txt and `make`), builds, runs every configuration in signoff/ whole, prints signoff/pending and runs `make check`. On a fresh clone of 7bc83bb with an empty HOME it took 51 minutes on 8 cores, against the 35 that the run-time budget allows, and ended SIGNOFF OPEN for fb_pwm_core and SIGNOFF FAIL for frostbuck, only on the stale pending rows named under Results, with 26 tests passed.
 
 ## Documents
 
 - doc/design_notes.md: each design failure met, with its cause and fix.
 - doc/design_review.rst: the faults found in the plan and the first cut, and the run that covers each.
+- doc/crossings.md: the block benches at the crossings of the ranges (`make crossings`, outside CI).
+- doc/fb_pwm_core_layout.png: the drawn core, from layout/fb_pwm_core.tcl.
