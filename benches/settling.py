@@ -83,11 +83,32 @@ def window(time, values, start, end):
     return time[chosen], values[chosen]
 
 
+def step_weights(time):
+    """Each point's share of the trapezoidal rule, so that uneven steps count by length."""
+    steps = np.diff(time)
+    return np.concatenate(([0.0], steps)) / 2 + np.concatenate((steps, [0.0])) / 2
+
+
+def time_average(time, values, start, end):
+    """Trapezoidal mean from start to end over the given points, both ends interpolated.
+    Narrow supply spikes between the points of a uniform grid count in full this way."""
+    if start < time[0] or end > time[-1] or end <= start:
+        raise MeasureError(f"no data from {start:g} to {end:g} s")
+    inside = (time > start) & (time < end)
+    points = np.concatenate(([start], time[inside], [end]))
+    samples = np.concatenate(([np.interp(start, time, values)], values[inside],
+                              [np.interp(end, time, values)]))
+    return float(np.trapezoid(samples, points) / (end - start))
+
+
 def final_level(time, vout):
-    """Mean of the last window, and how far a straight line fitted over it moves."""
-    window_time, window_vout = window(time, vout, time[-1] - WINDOW_S, time[-1])
-    slope = np.polyfit(window_time - window_time[0], window_vout, 1)[0]
-    final = float(np.mean(window_vout))
+    """Mean of the last window, and how far a straight line fitted over it moves, both
+    weighted by time."""
+    start = time[-1] - WINDOW_S
+    window_time, window_vout = window(time, vout, start, time[-1])
+    weights = np.sqrt(step_weights(window_time))
+    slope = np.polyfit(window_time - window_time[0], window_vout, 1, w=weights)[0]
+    final = time_average(time, vout, start, time[-1])
     return final, abs(slope) * WINDOW_S / abs(final)
 
 
@@ -107,11 +128,19 @@ def last_outside(time, vout, final, fraction, start):
     return time[index + 1]
 
 
-def rising_edges(time, values, level):
-    above = values > level
-    index = np.nonzero(~above[:-1] & above[1:])[0]
-    fraction = (level - values[index]) / (values[index + 1] - values[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
+def rising_edges(time, values, low, high):
+    """Times at which values rise through the middle of low and high. An edge counts only once
+    values have gone from below low to above high, so that ringing at the middle counts once."""
+    middle = 0.5 * (low + high)
+    state = np.where(values > high, 1, np.where(values < low, -1, 0))
+    known = np.nonzero(state)[0]
+    rises = np.nonzero((state[known][:-1] == -1) & (state[known][1:] == 1))[0]
+    edges = []
+    for last_low, first_high in zip(known[rises], known[rises + 1]):
+        index = last_low + np.argmax(values[last_low:first_high + 1] > middle) - 1
+        fraction = (middle - values[index]) / (values[index + 1] - values[index])
+        edges.append(time[index] + fraction * (time[index + 1] - time[index]))
+    return np.array(edges)
 
 
 def settled(final, drift, notes):
@@ -187,34 +216,35 @@ def step_figures(vectors, notes):
 
 
 def regulate_figures(vectors, notes):
-    data = resample(vectors)
-    time, vout = data["time"], data["v(vout)"]
+    """Taken on the simulator's own time points, because the supply currents carry spikes of
+    a few nanoseconds at every edge that a resampled grid would miss."""
+    time, vout = vectors["time"], vectors["v(vout)"]
     final, drift = final_level(time, vout)
     figures = {"vout_v": final}
     if not settled(final, drift, notes):
         return figures
 
-    start = time[-1] - WINDOW_S
+    start, end = time[-1] - WINDOW_S, time[-1]
     chosen = time >= start
-    lx = data["v(lx)"]
-    edges = rising_edges(time[chosen], lx[chosen], 0.5 * np.mean(data["v(vddp_source)"]))
+    vin = time_average(time, vectors["v(vddp_source)"], start, end)
+    edges = rising_edges(time[chosen], vectors["v(lx)"][chosen], 0.25 * vin, 0.75 * vin)
     if edges.size < 3:
         notes.append(f"{edges.size} switching edges in the last {WINDOW_S * 1e6:.0f} us")
         return figures
 
-    def mean(name):
-        return float(np.mean(data[name][chosen]))
+    def average(values):
+        return time_average(time, values, start, end)
 
-    controller = -(mean("i(vdda_source)") + mean("i(vbias_rail)"))
-    power_in = -(mean("v(vddp_source)") * mean("i(vddp_source)")
-                 + mean("v(vdda_source)") * (mean("i(vdda_source)") + mean("i(vbias_rail)")))
+    controller = vectors["i(vdda_source)"] + vectors["i(vbias_rail)"]
+    power_in = -average(vectors["v(vddp_source)"] * vectors["i(vddp_source)"]
+                        + vectors["v(vdda_source)"] * controller)
     # Power out is what the coil delivers, so that a capacitor still charging or discharging
     # slowly counts on the right side.
-    power_out = float(np.mean(vout[chosen] * data["i(lcoil)"][chosen]))
+    power_out = average(vout * vectors["i(lcoil)"])
     figures.update({
         "fsw_mhz": (edges.size - 1) / (edges[-1] - edges[0]) / 1e6,
-        "iq_ua": controller * 1e6,
-        "divider_ua": mean("i(vsense)") * 1e6,
+        "iq_ua": -average(controller) * 1e6,
+        "divider_ua": average(vectors["i(vsense)"]) * 1e6,
         "efficiency_pct": 100 * power_out / power_in,
     })
     return figures

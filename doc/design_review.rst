@@ -5,10 +5,11 @@ The plan was reviewed before any circuit was drawn, by working concrete cases
 through it by hand and with small averaged loop models (R1 to R11). The first
 cut was then simulated block by block and as a whole circuit, and its faults
 were read from the waveforms (R12 to R17). Two more readings of the plan, again
-without simulation, added R18 to R26. Each line gives the failing case, how bad
-it is, what was done, and the bench, row or test that covers it. Where the
-covering run does not pass yet, or the part is not built, signoff/pending says
-so under the key named here.
+without simulation, added R18 to R26. R27 and R28 came later, from runs of the
+whole-circuit benches. Each line gives the failing case, how bad it is, what
+was done, and the bench, row or test that covers it. Where the covering run
+does not pass yet, or the part is not built, signoff/pending says so under the
+key named here.
 
 .. list-table::
    :header-rows: 1
@@ -232,3 +233,15 @@ so under the key named here.
      - VC is preset by the window of R18, so the loop starts at its
        operating point. The CI run time is in the README.
      - wake bench at vout0 = 0.9 V, 0 mA; pending rows of wake_charged_*
+   * - R27
+     - Supply currents averaged on a 5 ns grid missed spikes of a few
+       nanoseconds, so iq read 0.745 against 0.857 uA (regulate, tt).
+     - Hides part of the iq row
+     - Trapezoidal means on the simulator's own points
+     - test_settling (spike case)
+   * - R28
+     - With 0.5 pF on IBIAS, charged in power-down, POWER rises 3.9 us after
+       EN and a start from 0.6 V overshoots 10 % (wake, tt).
+     - Breaks wakeup_overshoot
+     - IBIAS source of little capacitance required
+     - no bench; the README's pin table states it

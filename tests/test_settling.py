@@ -276,6 +276,48 @@ def test_regulate_known_figures(tmp_path):
     assert figures["efficiency_pct"] == pytest.approx(100 * 0.9 * 10e-3 / power_in, rel=1e-3)
 
 
+def spiked_columns(currents, end=80e-6):
+    """Regulate columns on a simulator's uneven time points: 50 ns steps, with a triangular
+    spike of 2 ns at 1 to 3 ns past every microsecond, between the points of a 5 ns grid.
+    Each supply current is its base plus spikes that add the given mean."""
+    coarse = np.linspace(0, end, round(end / 50e-9) + 1)
+    starts = np.arange(0, end, 1e-6) + 1e-9
+    time = np.unique(np.concatenate([coarse, starts, starts + 1e-9, starts + 2e-9]))
+    since = np.mod(time - 1e-9, 1e-6)
+    shape = np.where(since < 2e-9, 1 - np.abs(since - 1e-9) / 1e-9, 0.0)
+    columns = regulate_columns(time, 0.9)
+    for name, (base, spikes) in currents.items():
+        peak = spikes * 1e-6 / 1e-9
+        columns[name] = -(base + peak * shape)
+    return columns
+
+
+def test_regulate_counts_spikes_between_grid_points(tmp_path):
+    currents = {"i(vdda_source)": (0.78e-6, 0.10e-6), "i(vddp_source)": (5.5e-3, 0.5e-3)}
+    code, figures, _ = run("regulate", write(tmp_path / "regulate.txt",
+                                             spiked_columns(currents)))
+    assert code == 0
+    # 0.78 uA, 20 nA of reference and 0.10 uA of spikes
+    assert figures["iq_ua"] == pytest.approx(0.90, rel=0.01)
+    power_in = 1.8 * 6.0e-3 + 1.8 * 0.90e-6
+    assert figures["efficiency_pct"] == pytest.approx(100 * 0.9 * 10e-3 / power_in, rel=0.01)
+
+
+def test_regulate_counts_a_ringing_edge_once(tmp_path):
+    # every rising edge of LX dips back below half the supply for 0.1 ns, on a 0.02 ns step
+    fine = (np.arange(80) * 1e-6)[:, None] + np.arange(-1e-9, 2e-9, 0.02e-9)
+    time = np.unique(np.concatenate([np.linspace(0, 80e-6, 1601), fine.ravel()]))
+    time = time[(time >= 0) & (time <= 80e-6)]
+    columns = regulate_columns(time, 0.9)
+    since = np.mod(time + 1e-9, 1e-6) - 1e-9
+    rising = np.clip(since / 1e-9, 0, 1) * 1.8
+    ringing = np.where((since > 0.55e-9) & (since < 0.65e-9), -0.2, 0.0)
+    columns["v(LX)"] = np.where(since < 0.5e-6, rising + ringing, 0.0)
+    code, figures, _ = run("regulate", write(tmp_path / "regulate.txt", columns))
+    assert code == 0
+    assert figures["fsw_mhz"] == pytest.approx(1.0, rel=1e-3)
+
+
 def test_regulate_unregulated_prints_only_the_output(tmp_path):
     time = np.arange(0, 80e-6, STEP)
     code, figures, notes = run("regulate", write(tmp_path / "regulate.txt",

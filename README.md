@@ -27,7 +27,7 @@ A cycle starts at the rising clock edge. fb_clock makes a reset pulse of about 2
 | LX | output | Switching node, to the 10 uH coil |
 | VOS | input | Output sense, to the divider |
 | VREF | input | 0.6 V reference |
-| IBIAS | input | 20 nA sourced into the pin; opened in power-down |
+| IBIAS | input | 20 nA sourced into the pin from a source with little capacitance of its own; opened in power-down |
 | CLK | input | 1 MHz system clock |
 | EN | input | High to run, low for power-down |
 | TRIM_START | input | Each rising edge while EN is high requests one trim search |
@@ -57,7 +57,7 @@ Every figure below is a schematic figure: the core is drawn (see below), but its
 | DC output at 2 and 20 mA | 0.882 to 0.918 V | 0.9009 V | 0.9008 to 0.9010 V | 0.9009 V | regulate |
 | Efficiency at 20 mA (stretch) | at least 85 % | 90.8 % | | | regulate |
 | Power-down current | at most 200 nA | 3.49 nA | 2.26 nA | 14.5 nA | powerdown |
-| Power stage and driver leakage (reported) | | 44.7 nA | 0.10 nA | 13.8 uA | powerdown |
+| Power stage and driver leakage (reported), with the output still charged; several times larger with the output discharged | | 44.7 nA | 0.10 nA | 13.8 uA | powerdown |
 | Bias outputs settled after EN | at most 10 us | 4.15 us | | 5.55 us (slowest) | bias |
 | Wake-up time from 0 V, 10 mA | at most 120 us | 136.7 us (unmet) | no figure, still moving 0.235 % (unmet) | 132.7 us (unmet) | wake |
 | Wake-up overshoot from 0 V, 10 mA | at most 3 % | 0.70 % | no figure (unmet) | 42.1 % (unmet) | wake |
@@ -77,7 +77,9 @@ Every figure below is a schematic figure: the core is drawn (see below), but its
 | Recovery to 1 % | at most 100 us | 18.1 us | 16.1 us | 21.0 us | step |
 | Logic bench failures, unknowns after reset | 0 | 0, 0 | | | logic |
 
-Every ff_hot run now settles: its wander came from the simulator's time step, not from the circuit (doc/design_notes.md). The empty start is too slow at every corner and overshoots by 42 % at ff_hot, where the slew boost latches on, and the charged start from 0.9 V at 0 mA overshoots by about 4 % at tt and ss_cold. Four repairs of the charged start were tried and each broke another start; the design notes keep them.
+Every ff_hot run now settles: its wander came from the simulator's time step, not from the circuit (doc/design_notes.md). The empty start is too slow at every corner and overshoots by 42 % at ff_hot, where the slew boost latches on, and the charged start from 0.9 V at 0 mA overshoots by about 4 % at tt and ss_cold. The start from 0.9 V at 10 mA fails too at tt. Four repairs of the charged start were tried and each broke another start; the design notes keep them.
+
+The wake-up figures hold for an IBIAS source with little capacitance, as in the benches, which have none. Capacitance on IBIAS charges to the source's compliance in power-down and cuts the start-up sequence short at EN.
 
 The drawn core (layout/fb_pwm_core.tcl, doc/fb_pwm_core_layout.png) passes DRC and LVS in signoff/fb_pwm_core.toml in the same CI run, but its comparator's wiring is too heavy for 40 nA and it never fires once extracted, so that configuration's row fails (SIGNOFF OPEN, pending). The loop model, the trim logic's flow and the planted faults are not built yet; their rows fail, and signoff/pending says so. The block benches at the crossings of the ranges are in doc/crossings.md.
 

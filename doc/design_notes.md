@@ -120,6 +120,6 @@ Two more attempts at the empty start were made in scratch trees at tt with trtol
 
 **The first array lost a quarter of the ramp's peak.** layout/fb_pwm_core.tcl first drew the trim units in two long rows with their switches in channels above and below, and the extracted ramp peaked at 0.784 V at code 1000 against 0.984 V for the schematic (core bench, tt). Each unit's middle node carried 5 to 12 fF of wiring against the schematic's 1 fF, so an open unit no longer came near zero, and RAMP carried about 44 fF, 25 fF of it a 110 um metal4 bus over the substrate. The array is now eight rows of two units on either side of one metal4 RAMP line, with each unit's switches under its own plate, so a middle node is its plate plus about 2.4 um of metal2 (1.9 fF extracted, plus the 0.94 fF that Magic gives every kit MIM plate), and RAMP in fb_ramp alone carries 28.5 fF. The extracted ramp then peaks 7.6 % below the schematic at tt with the comparator from its schematic, and 9.3 % below it with the whole core extracted (0.8925 V). XC0 at 5.8 um a side in place of 6.89 um would bring the extracted peak back to 0.985 V (edit of the extracted netlist only); it is not made, because the other benches still simulate the schematic.
 
-**The drawn comparator never fires.** In the extracted core, CMP peaks at 0.27 V in the core bench at tt and every trim search ends at code 0000, so signoff/fb_pwm_core.toml fails its ramp_trimmed_core row at every corner (0.940 to 1.127 V). The row-and-channel wiring that suits the ramp put 55 fF on x, 38 to 39 fF on da and db, 49 fF on CMP and 46 fF on rstb, where the schematic assumes 1 fF, and at 40 nA those nodes cannot move within a cycle. Removing only those capacitors from the extracted netlist makes CMP fire again. The comparator needs a compact layout with local wiring.
+**The drawn comparator never fires.** In the extracted core, CMP peaks at 0.27 V in the core bench at tt and every trim search ends at code 0000, so signoff/fb_pwm_core.toml fails its ramp_trimmed_core row at every corner (0.940 to 1.127 V). The row-and-channel wiring that suits the ramp put 55 fF on x, 38 to 39 fF on da and db, 49 fF on CMP and 46 fF on rstb, where the schematic assumes 1 fF, and at 40 nA those nodes cannot move within a cycle. Removing only those capacitors from the extracted netlist makes CMP fire again. The comparator needs a compact layout with local wiring. At ss_cold the drawn ramp peaks at 0.940 V even at code 0000, the top of the trim range, so the search cannot reach 0.96 V there even with a comparator that fires.
 
 **Small drawing faults.** The smallest vias lacked the kit's 0.085 um enclosure on two sides and the 0.15 um gate contacts fell under the metal1 minimum area, which DRC caught; every via now sits on a metal1 pad and the gate pads grow away from the diffusion. Tracks that ran within 1.34 um of a MIM plate broke capm.11 and were moved. A gate line that ended under its via row left CODE3 two gates short in LVS, and XCTARGET placed across a channel shorted TARGET to VSS; both were redrawn.
