@@ -46,20 +46,20 @@ A cycle starts at the rising clock edge. fb_clock makes a reset pulse of about 2
 
 ## Results
 
-Every figure below is a schematic figure: the core is drawn (see below), but its extraction does not work yet, so the models configuration still simulates every block from its schematic. They come from one run of `.ci/run` on a fresh clone of 7bc83bb with an empty HOME, and the bench and corner are named with each. That run ended SIGNOFF FAIL only because eight rows of signoff/pending no longer had anything failing under them (the ff_hot rows that the 2 ns time step mended, and the trim bench's row); the next commit removes them and changes nothing else that CI runs, and it has not had a CI run of its own. A run that prints no figure is listed as such, with the reason that benches/settling.py gave.
+Every figure below is a schematic figure: the core is drawn (see below), but its extraction does not work yet, so the models configuration still simulates every block from its schematic. They come from one run of `.ci/run` on a fresh clone of f786b84 with an empty HOME, which ended SIGNOFF OPEN for both configurations, and the bench and corner are named with each. A run that prints no figure is listed as such, with the reason that benches/settling.py gave.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
 | Output at 10 mA | 0.882 to 0.918 V | 0.9010 V | 0.9010 V | 0.9009 V | regulate |
 | Switching frequency at 10 mA | 0.99 to 1.01 MHz | 1.000 MHz | 1.000 MHz | 1.000 MHz | regulate |
-| Controller current at 10 mA | at most 1.2 uA | 0.745 uA | | | regulate |
+| Controller current at 10 mA | at most 1.2 uA | 0.857 uA | | | regulate |
 | Divider current (reported) | | 1.074 uA | | | regulate |
 | DC output at 2 and 20 mA | 0.882 to 0.918 V | 0.9009 V | 0.9008 to 0.9010 V | 0.9009 V | regulate |
 | Efficiency at 20 mA (stretch) | at least 85 % | 90.8 % | | | regulate |
 | Power-down current | at most 200 nA | 3.49 nA | 2.26 nA | 14.5 nA | powerdown |
 | Power stage and driver leakage (reported), with the output still charged; several times larger with the output discharged | | 44.7 nA | 0.10 nA | 13.8 uA | powerdown |
 | Bias outputs settled after EN | at most 10 us | 4.15 us | | 5.55 us (slowest) | bias |
-| Wake-up time from 0 V, 10 mA | at most 120 us | 136.7 us (unmet) | no figure, still moving 0.235 % (unmet) | 132.7 us (unmet) | wake |
+| Wake-up time from 0 V, 10 mA | at most 120 us | 136.7 us (unmet) | no figure, still moving 0.236 % (unmet) | 132.7 us (unmet) | wake |
 | Wake-up overshoot from 0 V, 10 mA | at most 3 % | 0.70 % | no figure (unmet) | 42.1 % (unmet) | wake |
 | Wake-up time from 0.6 V, 10 mA | at most 120 us | 80.9 us | 88.5 us | 79.6 us | wake |
 | Wake-up overshoot from 0.6 V, 10 mA | at most 3 % | 0.92 % | 0.10 % | 1.24 % | wake |
@@ -85,7 +85,7 @@ The drawn core (layout/fb_pwm_core.tcl, doc/fb_pwm_core_layout.png) passes DRC a
 
 ## Block currents
 
-Each block's supply current at tt, 1.8 V and 27 C, from its own bench (`signoff sim signoff/frostbuck.toml BENCH --corner tt` on the same commit; these benches carry no row, so CI does not run them), against its share of the 1.2 uA controller budget.
+Each block's supply current at tt, 1.8 V and 27 C, from its own bench (`signoff sim signoff/frostbuck.toml BENCH --corner tt` on 7bc83bb, whose circuits and benches are those of the run named under Results; these benches carry no row, so CI does not run them), against its share of the 1.2 uA controller budget.
 
 | Block | Bench | Current | Budget |
 |---|---|---|---|
@@ -96,7 +96,7 @@ Each block's supply current at tt, 1.8 V and 27 C, from its own bench (`signoff 
 | fb_clock | clock | 180 nA | 150 nA |
 | fb_softstart, fb_preset, fb_deadtime, trim logic | none of their own | not measured alone | 10, none, 120, 5 nA |
 
-The whole controller draws 0.745 uA at 10 mA (regulate, tt, in the run named under Results), 38 % inside the 1.2 uA limit, although the comparator and the clock are over their budgets.
+The whole controller draws 0.857 uA at 10 mA (regulate, tt, in the run named under Results), 29 % inside the 1.2 uA limit, although the comparator and the clock are over their budgets.
 
 ## Building and checking
 
@@ -109,7 +109,7 @@ signoff run signoff/frostbuck.toml     # every bench at tt, ss_cold and ff_hot, 
 signoff run signoff/fb_pwm_core.toml   # the drawn core: DRC, LVS, extraction and its own row
 ```
 
-While designing, one bench runs at one corner with `signoff sim signoff/frostbuck.toml BENCH --corner tt`. `.ci/run` installs what the project adds (Python packages from requirements.txt and `make`), builds, runs every configuration in signoff/ whole, prints signoff/pending and runs `make check`. On a fresh clone of 7bc83bb with an empty HOME it took 51 minutes on 8 cores, against the 35 that the run-time budget allows, and ended SIGNOFF OPEN for fb_pwm_core and SIGNOFF FAIL for frostbuck, only on the stale pending rows named under Results, with 26 tests passed.
+While designing, one bench runs at one corner with `signoff sim signoff/frostbuck.toml BENCH --corner tt`. `.ci/run` installs what the project adds (Python packages from requirements.txt and `make`), builds, runs every configuration in signoff/ whole, prints signoff/pending and runs `make check`. On a fresh clone of f786b84 with an empty HOME it took 47 minutes on 8 cores, against the 35 that the run-time budget allows, and ended SIGNOFF OPEN for both configurations, with 28 tests passed.
 
 ## Documents
 
